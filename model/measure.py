@@ -1,0 +1,126 @@
+"""Measurements on converter waveforms"""
+
+import math
+
+import numpy as np
+
+LATENCY_CYCLES = 23
+CODE_BITS = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Return a dict of columns from an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numeric") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape} values for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, rising (+1) or falling (-1), interpolated."""
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a waveform needs two or more points and equal lengths")
+    above = value > level
+    if direction == 1:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, value, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:.4g} s lies outside the waveform")
+    return float(np.interp(instant, time, value))
+
+
+def output_codes(time, bits, dvalid, vdd):
+    """Codes read in the middle of each DVALID pulse; bits are listed LSB first."""
+    if len(bits) != CODE_BITS:
+        raise MeasureError(f"expected {CODE_BITS} output bits, got {len(bits)}")
+    rises = crossings(time, dvalid, vdd / 2, 1)
+    falls = crossings(time, dvalid, vdd / 2, -1)
+    codes = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            break
+        middle = 0.5 * (rise + later[0])
+        code = 0
+        for weight, bit in enumerate(bits):
+            level = value_at(time, bit, middle)
+            if abs(level - vdd / 2) < 0.25 * vdd:
+                raise MeasureError(f"bit {weight} is undecided ({level:.3f} V) at {middle:.4g} s")
+            code |= (level > vdd / 2) << weight
+        codes.append((float(rise), code))
+    return codes
+
+
+def ideal_code(vdiff, vrefp, vrefn):
+    """Code of an ideal 10-bit converter with 2 (VREFP - VREFN) differential full scale."""
+    if vrefp <= vrefn:
+        raise MeasureError("VREFP must lie above VREFN")
+    lsb = 2 * (vrefp - vrefn) / 2**CODE_BITS
+    code = 2 ** (CODE_BITS - 1) + math.floor(vdiff / lsb)
+    return min(max(code, 0), 2**CODE_BITS - 1)
+
+
+def pair_samples(codes, sample_edges, period):
+    """Match each code with the sampling edge LATENCY_CYCLES clock periods before it."""
+    pairs = []
+    edges = np.asarray(sample_edges, dtype=float)
+    for valid_time, code in codes:
+        target = valid_time - LATENCY_CYCLES * period
+        if len(edges) == 0:
+            raise MeasureError("no sampling edge was found")
+        nearest = edges[np.argmin(np.abs(edges - target))]
+        if abs(nearest - target) > 0.25 * period:
+            raise MeasureError(f"no sampling edge {LATENCY_CYCLES} cycles before the code at {valid_time:.4g} s")
+        pairs.append((float(nearest), code))
+    return pairs
+
+
+def code_errors(pairs, vdiff_at, vrefp, vrefn):
+    """Signed code errors against the ideal code of the input at each sampling edge."""
+    return [code - ideal_code(vdiff_at(edge), vrefp, vrefn) for edge, code in pairs]
+
+
+def worst_error(errors):
+    """Largest code error in magnitude."""
+    if len(errors) == 0:
+        raise MeasureError("no code error to judge")
+    return max(abs(error) for error in errors)
+
+
+def average_power(time, supplies, start, stop):
+    """Mean power delivered by the sources over [start, stop], each given as (voltage, current into its + node)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for voltage, current in supplies:
+        total -= np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(np.trapezoid(total, grid) / (stop - start))

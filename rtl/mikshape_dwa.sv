@@ -1,0 +1,124 @@
+// Stage-1 band-pass DWA
+`timescale 1ns/1ps
+
+module mikshape_dwa (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       run,
+  input  logic [4:0] cycle,
+  input  logic [4:0] cycle_next,
+  input  logic       compare1,
+  input  logic       dwa_en,
+  input  logic       comp1,
+  output logic [6:0] up1,
+  output logic [6:0] dn1,
+  output logic [2:0] d1_hold
+);
+
+  logic [2:0] stored_p [0:2];
+  logic [2:0] stored_n [0:2];
+  logic [1:0] slot;
+  logic       shaping;
+
+  logic [2:0] start_p;
+  logic [2:0] start_n;
+  logic [2:0] pointer_p;
+  logic [2:0] pointer_n;
+  logic [2:0] d1;
+
+  logic [2:0] width;
+  logic [6:0] select_p;
+  logic [6:0] select_n;
+
+  // Select units from a pointer, wrapping at 7
+  function automatic logic [6:0] ring_units(input logic [2:0] start, input logic [2:0] count);
+    logic [6:0] block;
+    block = (7'd1 << count) - 7'd1;
+    return (block << start) | (block >> (3'd7 - start));
+  endfunction
+
+  function automatic logic [2:0] ring_add(input logic [2:0] start, input logic [2:0] count);
+    logic [3:0] sum;
+    sum = {1'b0, start} + {1'b0, count};
+    return sum >= 4'd7 ? 3'(sum - 4'd7) : sum[2:0];
+  endfunction
+
+  // Map negative-half units onto p units
+  function automatic logic [6:0] mirror(input logic [6:0] units);
+    for (int i = 0; i < 7; i++)
+      mirror[i] = units[6 - i];
+  endfunction
+
+  // Pick the pair left three conversions ago
+  always_comb begin
+    case (slot)
+      2'd1:    begin start_p = stored_p[1]; start_n = stored_n[1]; end
+      2'd2:    begin start_p = stored_p[2]; start_n = stored_n[2]; end
+      default: begin start_p = stored_p[0]; start_n = stored_n[0]; end
+    endcase
+  end
+
+  // Set the step width (4, 2, 1 in cycles 6, 7, 8)
+  always_comb begin
+    case (cycle)
+      5'd6:    width = 3'd4;
+      5'd7:    width = 3'd2;
+      default: width = 3'd1;
+    endcase
+    select_p = ring_units(pointer_p, width);
+    select_n = mirror(ring_units(pointer_n, width));
+  end
+
+  // Write the pair back whole after each conversion
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 3; i++) begin
+        stored_p[i] <= 3'd0;
+        stored_n[i] <= 3'd0;
+      end
+      slot    <= 2'd0;
+      shaping <= 1'b0;
+      d1_hold <= 3'd0;
+    end else begin
+      if (cycle_next == 5'd5)
+        shaping <= dwa_en;
+      if (cycle_next == 5'd9) begin
+        for (int i = 0; i < 3; i++) begin
+          if (slot == 2'(i)) begin
+            stored_p[i] <= pointer_p;
+            stored_n[i] <= pointer_n;
+          end
+        end
+        slot    <= slot == 2'd2 ? 2'd0 : slot + 2'd1;
+        d1_hold <= d1;
+      end
+    end
+  end
+
+  // Decide and switch units
+  always_ff @(negedge clk) begin
+    if (!run) begin
+      pointer_p <= 3'd0;
+      pointer_n <= 3'd0;
+      up1       <= 7'd0;
+      dn1       <= 7'd0;
+      d1        <= 3'd0;
+    end else if (cycle == 5'd5) begin
+      pointer_p <= shaping ? start_p : 3'd0;
+      pointer_n <= shaping ? start_n : 3'd0;
+    end else if (compare1 && cycle >= 5'd6 && cycle <= 5'd8) begin
+      d1[3'(5'd8 - cycle)] <= !comp1;
+      if (!comp1) begin
+        up1       <= up1 | select_p;
+        pointer_p <= ring_add(pointer_p, width);
+      end else begin
+        dn1       <= dn1 | select_n;
+        pointer_n <= ring_add(pointer_n, width);
+      end
+    end else if (cycle == 5'd19) begin
+      up1 <= 7'd0;
+      dn1 <= 7'd0;
+    end
+  end
+
+endmodule
