@@ -76,11 +76,12 @@ XN7 TOPN VINN GBN VREFP VREFN VCM VDD VSS TRK_B TRK_D VDD VSS cdac1_unit
 * top-plate switches
 XIS1 TOP TOP_B VDD VSS cdac1_inv
 XIS2 TOP_B TOP_D VDD VSS cdac1_inv
-* about 0.5 ns into 230 fF; wider adds charge injection
-XMTPN TOPP TOP_D VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTPP TOPP TOP_B VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNN TOPN TOP_D VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTNP TOPN TOP_B VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low-Vt and wide: with VCM at mid-rail a standard-Vt gate left 13 kohm, and the top
+* plate then lagged the input by 2 ns while tracking
+XMTPN TOPP TOP_D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTPP TOPP TOP_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTNN TOPN TOP_D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTNP TOPN TOP_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * feedback capacitors, two units a side
 XCFP1 TOPP CFP sky130_fd_pr__cap_mim_m3_1 w=3 l=3

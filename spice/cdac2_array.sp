@@ -73,11 +73,11 @@ XN6 TOPN AINN VREFP VREFN VCM TRK_D TRK_B DB6 UD6 CM6 CMB6 VDD VSS cdac2_group n
 XP7 TOPP AINP VREFP VREFN VCM TRK_D TRK_B VDD VSS TRK_B TRK_D VDD VSS cdac2_group n=1 wn=0.42 wp=0.42
 XN7 TOPN AINN VREFP VREFN VCM TRK_D TRK_B VDD VSS TRK_B TRK_D VDD VSS cdac2_group n=1 wn=0.42 wp=0.42
 
-* top-plate switches, about 0.5 ns into 0.75 pF
+* top-plate switches, low-Vt for 150 ohm at mid-rail into 0.75 pF
 XIS1 TOP TOP_B VDD VSS cdac2_inv
 XIS2 TOP_B TOP_D VDD VSS cdac2_inv
-XMTPN TOPP TOP_D VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTPP TOPP TOP_B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTNN TOPN TOP_D VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNP TOPN TOP_B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTPN TOPP TOP_D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTPP TOPP TOP_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTNN TOPN TOP_D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTNP TOPN TOP_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cdac2_array
