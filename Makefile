@@ -15,9 +15,12 @@ $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the tone at the typical corner, printing its codes
-tone: conversions
+tone: all
+	signoff sim $(CONFIG) conversions --corner tt
+	@grep "sample at" build/signoff/mikshape.sim.conversions/spec/conversions/tt/command.log
 
 test: all
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
 signoff: all

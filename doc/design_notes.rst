@@ -22,6 +22,25 @@ Apparent decision memory of 0.6 mV
   of 1e-3. The effect is numerical and disappears at reltol = 1e-4, which every bench
   uses.
 
+Capacitor arrays
+----------------
+
+Tone codes off by up to 14 LSB
+  The first conversions run at tt gave codes up to 14 LSB from ideal on the 3fs/8 tone,
+  largest where the tone is steepest, while amp_settle with DC inputs showed a residue
+  error of 0.10 %. The standard-Vt top-plate switches, with VCM at mid-rail, left about
+  13 kohm, so while tracking the top plates lagged the input by about 2 ns and the
+  effective sampling instant came 2.6 ns before the top-plate edge. Low-Vt switches of
+  6 um (8 um in the second stage) cut the lag by a factor of 24, and the largest error is
+  now 1 LSB (conversions, tt).
+
+Residue 2.9 % short at ss_cold
+  amp_settle met its row at tt (0.10 %) and ff_hot (0.12 %) but gave 2.89 % at ss_cold.
+  The VCM gates of the units and of Cf, and the stage-2 tracking gates, were standard-Vt
+  transmission gates at mid-rail, which are nearly off at ss and -40 C, so units that
+  should rest on VCM floated. Low-Vt gates (PMOS at L = 0.35 um) bring ss_cold to 0.097 %
+  (amp_settle, ss_cold).
+
 Bootstrapped sampling gate
 --------------------------
 

@@ -9,9 +9,9 @@ XMIN BOT GB VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * VREFP at 1.4 V needs a PMOS
 XMRP BOT RP_B VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN BOT RN VREFN VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-* VCM transmission gate
-XMCN BOT CM VCM VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMCP BOT CM_B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCM transmission gate, low-Vt because a mid-rail standard-Vt gate is nearly off at ss and -40 C
+XMCN BOT CM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XMCP BOT CM_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cdac1_unit
 
 * Minimum inverter for the switch drivers
@@ -92,13 +92,13 @@ XCFN2 TOPN CFN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Cf switches: VCM in reset, residue output in amplify
 XIA1 AMP AMP_B VDD VSS cdac1_inv
 XIA2 AMP_B AMP_D VDD VSS cdac1_inv
-* in the feedback path: 300 ohm keeps its pole above 10 GHz
-XMOPN CFP AMP_D OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOPP CFP AMP_B OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMONN CFN AMP_D OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMONP CFN AMP_B OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRPN CFP AMP_B VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRPP CFP AMP_D VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRNN CFN AMP_B VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRNP CFN AMP_D VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in the feedback path, low-Vt to stay near 300 ohm at mid-rail at every corner
+XMOPN CFP AMP_D OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOPP CFP AMP_B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMONN CFN AMP_D OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONP CFN AMP_B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRPN CFP AMP_B VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRPP CFP AMP_D VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRNN CFN AMP_B VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNP CFN AMP_D VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cdac1_array

@@ -4,13 +4,14 @@
 .subckt cdac2_group TOP AIN VREFP VREFN VCM TRK_D TRK_B RP_B RN CM CM_B VDD VSS n=1 wn=0.42 wp=0.42
 * 1.5 x 1.5 um units: 5.4 fF each, sigma 0.29 %
 XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m={n} mult={n}
-* switch widths follow the group so every group settles with the same time constant
-XMTN BOT TRK_D AIN VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMTP BOT TRK_B AIN VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* switch widths follow the group so every group settles with the same time constant;
+* the mid-rail tracking and VCM gates are low-Vt, which stay on at ss and -40 C
+XMTN BOT TRK_D AIN VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMTP BOT TRK_B AIN VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XMRP BOT RP_B VREFP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XMRN BOT RN VREFN VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMCN BOT CM VCM VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMCP BOT CM_B VCM VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMCN BOT CM VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMCP BOT CM_B VCM VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cdac2_group
 
 * Inverter for the switch drivers
