@@ -65,7 +65,7 @@ Every figure below comes from `signoff sim signoff/mikshape.toml BENCH --corner 
 
 The noise estimate is 0.35 mV at tt without the stage-2 comparator. The comparator's part is taken from .noise at its static evaluation point, where the input pair sits in deep triode, and it overstates a regenerating comparator, so the row stays open until the comparator's noise is estimated better. signoff/pending lists every open row and part with its reason.
 
-The conversions bench at tt took 14 min 35 s of CPU on one thread. The whole CI run (.ci/run on a clean clone, 8 cores) took CI_MINUTES min of wall time.
+The conversions bench at tt took 14 min 35 s of CPU on one thread. The whole CI run (.ci/run on a clean clone, 8 cores) took 23 min of wall time and ended SIGNOFF OPEN, with every failing row listed in signoff/pending.
 
 ## Repository
 
