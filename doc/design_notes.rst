@@ -106,3 +106,23 @@ Reset seen by one clock edge only
   A reset pulse seen only by a falling edge cleared the working pointers but not the
   pointer memory, after which stored pairs no longer summed to 0 modulo 7. Every
   falling-edge register is now cleared by a registered copy of RST_N.
+
+Noise
+-----
+
+Input-referred noise of 1.00 mV at tt and 85 C
+  The first noise bench gives 1.00 mV at tt, 1.75 mV at ss_cold and 0.67 mV at ff_hot,
+  all at 85 C, against the 0.6 mV row (noise, signoff sim, schematic). Sampling,
+  amplifier and stage-2 sampling add to about 0.35 mV at tt. The rest is the stage-2
+  comparator's part, taken from .noise at the comparator's static evaluation point and
+  integrated over 1/(2 t_dec). At that point the StrongARM's latch has pulled both drains
+  to 0.03 to 0.09 V, so the input pair sits in deep triode with little gm, which overstates
+  the noise of a comparator that is regenerating. The row stays open until the comparator's
+  noise is estimated in its integration phase.
+
+  Two bench problems were met on the way. The bare top-plate noise kept growing with the
+  upper integration limit, because it picks up the bottom switches' noise far above the
+  top switch's pole, where it moves no charge. The bench therefore takes the noise of the
+  sampled charge (top plate less the gain-weighted bottom plates), which gives the expected
+  kT/C. The CMFB tie also diverged when it was searched by secant on a railed output, so
+  the bench first matches the CMFB node, then bisects on the output common mode.
