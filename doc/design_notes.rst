@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note records a design failure met while building mikshape, with its cause and the
-fix. Figures are from schematic simulations at the corner named.
+fix. Every figure is from a schematic simulation. Where a note names a bench, the figure
+comes from that bench under signoff sim at the corner named. Where it names none, the
+figure comes from an exploratory ngspice run at tt outside the benches, which was not
+kept.
 
 Comparator
 ----------

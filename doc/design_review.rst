@@ -5,6 +5,8 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
 requirements and the plan, worked concrete cases through it and reported the faults that
 they could show. A second reading of the plan later added two cases (R2-1 and R2-2). Each
 row gives the failing case, its severity, the fix now in the design and what covers it.
+The figures in the failing cases are the reviewers' hand calculations on the plan, not
+simulations.
 A part that is not built yet is named as such, and its case stands in signoff/pending.
 
 .. list-table::
