@@ -43,7 +43,7 @@ The code is DOUT = clamp(128·D1 + D2 − 64, 0, 1023), where D1 is the number o
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/mikshape.toml BENCH --corner ...` on the schematic netlists (no block is drawn yet), run on 2026-12-20 with the files as committed. Where three figures are given they are tt, ss_cold and ff_hot. The noise bench runs at 85 C at every corner.
+Every figure below comes from the `signoff run` of .ci/run on a clean clone of the final commit, on the schematic netlists (no block is drawn yet), and each agrees with the `signoff sim` runs made while designing. Where three figures are given they are tt, ss_cold and ff_hot. The noise bench runs at 85 C at every corner.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below comes from `signoff sim signoff/mikshape.toml BENCH --corner 
 
 The noise estimate is 0.35 mV at tt without the stage-2 comparator. The comparator's part is taken from .noise at its static evaluation point, where the input pair sits in deep triode, and it overstates a regenerating comparator, so the row stays open until the comparator's noise is estimated better. signoff/pending lists every open row and part with its reason.
 
-The conversions bench at tt took 14 min 35 s of CPU on one thread. The whole CI run (.ci/run on a clean clone, 8 cores) took 23 min of wall time and ended SIGNOFF OPEN, with every failing row listed in signoff/pending.
+The conversions bench at tt took 14 min 35 s of CPU on one thread. The whole CI run (.ci/run on a clean clone, 8 cores) took 24 min of wall time and ended SIGNOFF OPEN, with every failing row listed in signoff/pending.
 
 ## Repository
 
