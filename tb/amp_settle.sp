@@ -3,27 +3,13 @@ mikshape residue settling with the first-stage array and the second-stage load
 * Three conversions follow a start-up one: residues of +0.6 V, -0.6 V and +0.06 V at the
 * amplifier output, each judged at the stage-2 sampling instant, 100 ns into amplify.
 
-XA1 vdd 0 vinp vinn gbp gbn vrefp vrefn vcm topp topn outp outn trk1 top1 amp
-+ up0 up1 up2 up3 up4 up5 up6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 cdac1_array
-XSBP vdd 0 vinp trk1 gbp sample_boost
-XSBN vdd 0 vinn trk1 gbn sample_boost
-XC1 vdd 0 topp topn clkc1 c1p c1n comparator
-XAMP vdd 0 topn topp outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
-XBIAS vdd 0 vbp vbpc vbnc vbn bias_gen
-XA2 vdd 0 outp outn vrefp vrefn vcm top2p top2n trk2 top2
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac2_array
+.include $ROOT/spice/mikshape_core.sp
 
-* wire loads as in the top level
-CWGBP gbp 0 10f
-CWGBN gbn 0 10f
-CWTOPP topp 0 10f
-CWTOPN topn 0 10f
-CWOUTP outp 0 60f
-CWOUTN outn 0 60f
-CWT2P top2p 0 20f
-CWT2N top2n 0 20f
-CLC1P c1p 0 15f
-CLC1N c1n 0 15f
+X1 vdd 0 vinp vinn vrefp vrefn vcm
++ trk1 top1 amp up0 up1 up2 up3 up4 up5 up6 dn0 dn1 dn2 dn3 dn4 dn5 dn6
++ clkc1 c1p c1n
++ trk2 top2 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 c2p c2n mikshape_core
 
 * supplies and references
 VDD vdd 0 {vdd}
@@ -33,9 +19,6 @@ VCM vcm_src 0 0.9
 RREFP vrefp_src vrefp 2
 RREFN vrefn_src vrefn 2
 RVCM vcm_src vcm 2
-XDREFP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDREFN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDVCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
 
 * input: 0, +0.775, -0.775 and +0.14 V differential through 100 ohm
 VSP srcp 0 pwl(0 0.9 200n 0.9 200.1n 1.2875 400n 1.2875 400.1n 0.5125 600n 0.5125 600.1n 0.97 800n 0.97)
@@ -69,12 +52,12 @@ VDN5 dn5 0 pwl(0 0 465n 0 465.15n {vdd} 600n {vdd} 600.15n 0 675n 0 675.15n {vdd
 VDN6 dn6 0 pwl(0 0 285n 0 285.15n {vdd} 400n {vdd} 400.15n 0 465n 0 465.15n {vdd} 600n {vdd} 600.15n 0
 + 675n 0 675.15n {vdd})
 
-.save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
+.save v(x1.outp) v(x1.outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 .control
 tran 0.1n 800n
 
 * settled outputs at each stage-2 sampling instant
-let vod = v(outp) - v(outn)
+let vod = v(x1.outp) - v(x1.outn)
 let vid = v(vinp) - v(vinn)
 let vref = v(vrefp) - v(vrefn)
 meas tran out_a find vod at=390n

@@ -63,7 +63,7 @@ def write_deck(mode, env, stop):
         raise SystemExit(f"conversions: {vvp} is missing; run make ctrl-vvp")
     shutil.copy(vvp, run / "mikshape_ctrl.vvp")
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    probes = ["v(clk)", "v(vinp)", "v(vinn)", "v(dvalid)", "v(x1.xa1.top_d)",
+    probes = ["v(clk)", "v(vinp)", "v(vinn)", "v(dvalid)", "v(x1.xcore.top1_d)",
               "v(vdd)", "i(vdd)", "i(vrefp)", "i(vrefn)", "i(vcm)", "v(vrefp)", "v(vrefn)", "v(vcm)"]
     probes += [f"v({bit})" for bit in BITS]
     dout_nodes = " ".join(BITS)
@@ -71,6 +71,7 @@ def write_deck(mode, env, stop):
         f"mikshape conversions, {mode}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'mikshape_core.sp'}",
         f".include {ROOT / 'spice' / 'mikshape.sp'}",
         "",
         "X1 vdd 0 vinp vinn vrefp_pin vrefn_pin vcm_pin clk rst_n dwa_en",
@@ -134,7 +135,7 @@ def main():
     waves = measure.read_wrdata(run / "waves.txt")
     time = waves["time"]
     codes = measure.output_codes(time, [waves[f"v({bit})"] for bit in BITS], waves["v(dvalid)"], vdd)
-    edges = measure.crossings(time, waves["v(x1.xa1.top_d)"], vdd / 2, -1)
+    edges = measure.crossings(time, waves["v(x1.xcore.top1_d)"], vdd / 2, -1)
     pairs = measure.pair_samples(codes, edges, PERIOD)
 
     def vdiff(instant):
