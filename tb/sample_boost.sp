@@ -38,7 +38,7 @@ XCW gate 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .control
 set num_threads=1
 set ngbehavior=hsa
-save vdd trk vin gate b8 xdut.t xdut.b xdut.p xdut.x xdut.trkb
+save vdd trk vin gate b8 xdut.t xdut.b xdut.p xdut.x xdut.trkb xdut.trkd xdut.bdg
 tran 20p 800n
 
 * least Vgs of a unit switch, 5 ns after each track edge up to its end
@@ -66,7 +66,8 @@ foreach start 25n 225n 425n 625n
   end
 end
 
-* largest voltage across any terminal pair of the block's devices
+* largest voltage across any terminal pair of the block's transistors
+* Every pair of nodes that some transistor of sample_boost spans, drain, gate, source and body.
 define span(a, b) vecmax(abs(a - b))
 define larger(a, b) (a + b + abs(a - b)) / 2
 let vss = 0 * v(vdd)
@@ -75,36 +76,43 @@ let vb = v(xdut.b)
 let vp = v(xdut.p)
 let vx = v(xdut.x)
 let vk = v(xdut.trkb)
+let vkd = v(xdut.trkd)
+let vbdg = v(xdut.bdg)
 let vg = v(gate)
 let vi = v(vin)
 let vc = v(trk)
 let vd = v(vdd)
-let vmax = span(vk, vc)
-let vmax = larger(vmax, span(vk, vss))
-let vmax = larger(vmax, span(vk, vd))
-let vmax = larger(vmax, span(vc, vss))
-let vmax = larger(vmax, span(vc, vd))
-let vmax = larger(vmax, span(vd, vss))
-let vmax = larger(vmax, span(vt, vb))
-let vmax = larger(vmax, span(vt, vg))
-let vmax = larger(vmax, span(vt, vd))
-let vmax = larger(vmax, span(vg, vd))
-let vmax = larger(vmax, span(vb, vk))
-let vmax = larger(vmax, span(vb, vss))
+let vmax = 0
+let vmax = larger(vmax, span(vb, vbdg))
 let vmax = larger(vmax, span(vb, vg))
+let vmax = larger(vmax, span(vb, vp))
+let vmax = larger(vmax, span(vb, vc))
 let vmax = larger(vmax, span(vb, vi))
-let vmax = larger(vmax, span(vg, vi))
+let vmax = larger(vmax, span(vb, vss))
+let vmax = larger(vmax, span(vbdg, vkd))
+let vmax = larger(vmax, span(vbdg, vd))
+let vmax = larger(vmax, span(vbdg, vss))
 let vmax = larger(vmax, span(vg, vp))
+let vmax = larger(vmax, span(vg, vt))
+let vmax = larger(vmax, span(vg, vd))
+let vmax = larger(vmax, span(vg, vi))
+let vmax = larger(vmax, span(vg, vx))
 let vmax = larger(vmax, span(vp, vt))
 let vmax = larger(vmax, span(vp, vc))
 let vmax = larger(vmax, span(vp, vd))
-let vmax = larger(vmax, span(vp, vb))
 let vmax = larger(vmax, span(vp, vss))
-let vmax = larger(vmax, span(vc, vb))
-let vmax = larger(vmax, span(vg, vx))
+let vmax = larger(vmax, span(vt, vd))
+let vmax = larger(vmax, span(vc, vk))
+let vmax = larger(vmax, span(vc, vd))
+let vmax = larger(vmax, span(vc, vss))
+let vmax = larger(vmax, span(vk, vkd))
+let vmax = larger(vmax, span(vk, vd))
+let vmax = larger(vmax, span(vk, vss))
+let vmax = larger(vmax, span(vk, vx))
+let vmax = larger(vmax, span(vkd, vd))
+let vmax = larger(vmax, span(vkd, vss))
 let vmax = larger(vmax, span(vd, vx))
-let vmax = larger(vmax, span(vx, vk))
-let vmax = larger(vmax, span(vx, vss))
+let vmax = larger(vmax, span(vss, vx))
 
 if ok > 0
   echo vgs_min_v = $&vgs_min_v
