@@ -6,9 +6,10 @@ BENCHES := amp_dc amp_loop amp_settle comparator_offset noise bias_startup sampl
 
 .PHONY: all test signoff tone $(BENCHES)
 
-all: ctrl-vvp
+all: ctrl-vvp layout
 
 include tb/ctrl.mk
+include layout/layout.mk
 
 # one bench at one corner
 $(BENCHES): all

@@ -1,9 +1,9 @@
 * First-stage switch drivers
 
 * Minimum inverter
-.subckt cdac1_inv A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+.subckt cdac1_inv A Y VDD VSS wn=0.65 wp=1.3
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cdac1_inv
 
 * Drivers of one unit pair (p unit j, n unit 6-j)
@@ -43,8 +43,10 @@ XIT1 TRK TRK_B VDD VSS cdac1_inv
 XIT2 TRK_B TRK_D VDD VSS cdac1_inv
 
 * top-plate switches
-XIS1 TOP TOP_B VDD VSS cdac1_inv
-XIS2 TOP_B TOP_D VDD VSS cdac1_inv
+* The switches open once TOP_D falls to VCM plus a threshold, ahead of its 50 % point, so
+* sharp edges keep the sampling instant close to that point (aperture delay).
+XIS1 TOP TOP_B VDD VSS cdac1_inv wn=2 wp=4
+XIS2 TOP_B TOP_D VDD VSS cdac1_inv wn=4 wp=8
 
 * Cf switches
 XIA1 AMP AMP_B VDD VSS cdac1_inv

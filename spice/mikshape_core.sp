@@ -11,6 +11,7 @@
 * bootstrapped sampling gates
 XSBP VDD VSS VINP TRK1 GBP sample_boost
 XSBN VDD VSS VINN TRK1 GBN sample_boost
+* gate runs from sample_boost to the array's edge; the array's own wiring is extracted
 CWGBP GBP VSS 10f
 CWGBN GBN VSS 10f
 
@@ -26,8 +27,6 @@ XA1 VDD VSS VINP VINN GBP GBN VREFP VREFN VCM TOPP TOPN OUTP OUTN
 + DB0 DB1 DB2 DB3 DB4 DB5 DB6 DD0 DD1 DD2 DD3 DD4 DD5 DD6
 + CM0 CM1 CM2 CM3 CM4 CM5 CM6 CMB0 CMB1 CMB2 CMB3 CMB4 CMB5 CMB6 cdac1_array
 XC1 VDD VSS TOPP TOPN CLKC1 C1P C1N comparator
-CWTOPP TOPP VSS 10f
-CWTOPN TOPN VSS 10f
 CWC1P C1P VSS 10f
 CWC1N C1N VSS 10f
 

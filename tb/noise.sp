@@ -1,31 +1,16 @@
 mikshape input-referred noise
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so each part is
-* an estimate from .noise at an operating point that the transient has led the circuit into.
+* ngspice has no periodic noise analysis and its devices are silent in transient, so every part
+* is an estimate from .noise at an operating point that a transient has led the circuit into.
 
-* converter chain with the top-level wire loads
-XA1 vdd 0 vinp vinn gbp gbn vrefp vrefn vcm topp topn outp outn trk1 top1 amp
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac1_array
-XSBP vdd 0 vinp trk1 gbp sample_boost
-XSBN vdd 0 vinn trk1 gbn sample_boost
-XC1 vdd 0 topp topn clkc1 c1p c1n comparator
-XAMP vdd 0 topn topp outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
-XBIAS vdd 0 vbp vbpc vbnc vbn bias_gen
-XA2 vdd 0 outp outn vrefp vrefn vcm top2p top2n trk2 top2
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac2_array
-XC2 vdd 0 top2p top2n clkc2 c2p c2n comparator
-CWGBP gbp 0 10f
-CWGBN gbn 0 10f
-CWTOPP topp 0 10f
-CWTOPN topn 0 10f
-CWC1P c1p 0 10f
-CWC1N c1n 0 10f
-CWOUTP outp 0 60f
-CWOUTN outn 0 60f
-CWT2P top2p 0 20f
-CWT2N top2n 0 20f
-CWC2P c2p 0 10f
-CWC2N c2n 0 10f
+.include $ROOT/spice/mikshape_core.sp
+
+* analog core, first-stage decisions held at zero
+X1 vdd 0 vinp vinn vrefp vrefn vcm
++ trk1 top1 amp 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 c1p c1n
++ trk2 top2 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 c2p c2n mikshape_core
 
 * supplies and references
 VDD vdd 0 {vdd}
@@ -35,9 +20,6 @@ VCM vcm_src 0 0.9
 RREFP vrefp_src vrefp 2
 RREFN vrefn_src vrefn 2
 RVCM vcm_src vcm 2
-XDREFP vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDREFN vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDVCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
 
 * differential input, 0 V and then 100 mV for the first sample, through 100 ohm a side
 * The source resistors are noiseless because their noise belongs to the signal source.
@@ -57,17 +39,15 @@ VTRK1 trk1 0 dc 0 pwl(0 0 10n 0 10.15n {vdd} 64.85n {vdd} 65n 0 210n 0 210.15n {
 VAMP amp 0 dc {vdd} pwl(0 0 100n 0 100.15n {vdd} 205n {vdd} 205.15n 0 300n 0 300.15n {vdd})
 VTOP2 top2 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.15n 0 290n 0 290.15n {vdd})
 VTRK2 trk2 0 dc {vdd} pwl(0 {vdd} 205n {vdd} 205.15n 0 300n 0 300.15n {vdd})
-VCLKC1 clkc1 0 0
-VCLKC2 clkc2 0 0
 
 * ties for .op and .noise
 * The sources take the settled values of the transient before .op. 1 TOhm keeps the ties out of
 * the transient, and they are noiseless because the real nodes have no such path to DC.
-RTGP gbp tiegp 1e12 noisy=0
-RTGN gbn tiegn 1e12 noisy=0
-RTTP topp tietp 1e12 noisy=0
-RTTN topn tietn 1e12 noisy=0
-RTCM cmfb tiecm 1e12 noisy=0
+RTGP x1.gbp tiegp 1e12 noisy=0
+RTGN x1.gbn tiegn 1e12 noisy=0
+RTTP x1.topp tietp 1e12 noisy=0
+RTTN x1.topn tietn 1e12 noisy=0
+RTCM x1.cmfb tiecm 1e12 noisy=0
 VTGP tiegp 0 dc 0
 VTGN tiegn 0 dc 0
 VTTP tietp 0 dc 0.9
@@ -78,12 +58,14 @@ VTCM tiecm 0 dc 0.9
 * The top-plate voltage alone also carries the bottom switches' noise far above the top switch's
 * pole, where it moves no charge, and its integral then grows with the upper frequency. Each probe
 * is an observer (its output drives nothing), and its coefficient is set from the measured gain.
+* BQ1 is the only line that names nets inside the first-stage array (the units' bottom plates).
 VK1 k1 0 dc 0
 VK2 k2 0 dc 0
-BQ1 q1 0 v = v(topp) - v(topn) - v(k1) * (v(xa1.xp0.bot) + v(xa1.xp1.bot) + v(xa1.xp2.bot)
-+ + v(xa1.xp3.bot) + v(xa1.xp4.bot) + v(xa1.xp5.bot) + v(xa1.xp6.bot) + v(xa1.xp7.bot)
-+ - v(xa1.xn0.bot) - v(xa1.xn1.bot) - v(xa1.xn2.bot) - v(xa1.xn3.bot) - v(xa1.xn4.bot)
-+ - v(xa1.xn5.bot) - v(xa1.xn6.bot) - v(xa1.xn7.bot))
+BQ1 q1 0 v = v(x1.topp) - v(x1.topn) - v(k1) * (v(x1.xa1.xp0.bot) + v(x1.xa1.xp1.bot)
++ + v(x1.xa1.xp2.bot) + v(x1.xa1.xp3.bot) + v(x1.xa1.xp4.bot) + v(x1.xa1.xp5.bot)
++ + v(x1.xa1.xp6.bot) + v(x1.xa1.xp7.bot) - v(x1.xa1.xn0.bot) - v(x1.xa1.xn1.bot)
++ - v(x1.xa1.xn2.bot) - v(x1.xa1.xn3.bot) - v(x1.xa1.xn4.bot) - v(x1.xa1.xn5.bot)
++ - v(x1.xa1.xn6.bot) - v(x1.xa1.xn7.bot))
 BQ2 q2 0 v = v(t2cp) - v(t2cn) - v(k2) * (64 * (v(xa2c.xp0.bot) - v(xa2c.xn0.bot))
 + + 32 * (v(xa2c.xp1.bot) - v(xa2c.xn1.bot)) + 16 * (v(xa2c.xp2.bot) - v(xa2c.xn2.bot))
 + + 8 * (v(xa2c.xp3.bot) - v(xa2c.xn3.bot)) + 4 * (v(xa2c.xp4.bot) - v(xa2c.xn4.bot))
@@ -95,7 +77,7 @@ BQ2 q2 0 v = v(t2cp) - v(t2cn) - v(k2) * (64 * (v(xa2c.xp0.bot) - v(xa2c.xn0.bot
 * copy's inputs are ideal sources at the output common mode, in place of the closed-loop output.
 XA2C vdd 0 a2cp a2cn vrefp vrefn vcm t2cp t2cn trk2 top2
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac2_array
-XC2C vdd 0 t2cp t2cn clkc2 c2cp c2cn comparator
+XC2C vdd 0 t2cp t2cn 0 c2cp c2cn comparator
 CWT2CP t2cp 0 20f
 CWT2CN t2cn 0 20f
 CWC2CP c2cp 0 10f
@@ -103,22 +85,55 @@ CWC2CN c2cn 0 10f
 VA2CP a2cp 0 0.9
 VA2CN a2cn 0 0.9
 
-* stage-2 comparator alone, inputs on the stage-2 top-plate capacitance (about 0.72 pF)
-XCMP vdd 0 cinp cinn clkc cop con comparator
-XCCP cinp 0 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-XCCN cinn 0 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-CWCOP cop 0 10f
-CWCON con 0 10f
-VCD cd 0 dc 0 pwl(0 -0.025 12n -0.025 12.1n 0.001) ac 1
-VCCM ccm 0 0.9
-ECP cinp_src ccm cd 0 0.5
-ECN cinn_src ccm cd 0 -0.5
-RCP cinp_src cinp 100 noisy=0
-RCN cinn_src cinn 100 noisy=0
+* comparators alone, for the integration time and the gain to the drains
+* Stage 1 has its inputs on the summing-node load (about 230 fF), stage 2 on the stage-2 top
+* plates (about 0.72 pF). A priming decision at 5 ns is followed by the timed one at 20 ns.
+XCMP1 vdd 0 k1inp k1inn clkk1 k1op k1on comparator
+XCK1P k1inp 0 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+XCK1N k1inn 0 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+RK1P kinp_src k1inp 2k noisy=0
+RK1N kinn_src k1inn 2k noisy=0
+RCLK1 clkk_src clkk1 100
+CWK1P k1op 0 10f
+CWK1N k1on 0 10f
 
-* comparator clock, a priming decision at 5 ns and the timed one at 20 ns
-VCLKC clkc_src 0 dc 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd})
-RCLKC clkc_src clkc 100
+XCMP2 vdd 0 k2inp k2inn clkk2 k2op k2on comparator
+XCK2P k2inp 0 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+XCK2N k2inn 0 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+RK2P kinp_src k2inp 100 noisy=0
+RK2N kinn_src k2inn 100 noisy=0
+RCLK2 clkk_src clkk2 100
+CWK2P k2op 0 10f
+CWK2N k2on 0 10f
+
+VKD kd 0 dc 0 pwl(0 -0.025 12n -0.025 12.1n 0.001)
+VKCM kcm 0 0.9
+EKP kinp_src kcm kd 0 0.5
+EKN kinn_src kcm kd 0 -0.5
+VCLKK clkk_src 0 dc 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd})
+
+* comparators frozen in the integration phase
+* The clock is high, the drains are held at VDD - 0.3 V and the latch nodes at VDD, so the tail
+* and input pair sit as they do while the drains discharge. The held drains' current difference
+* is the output.
+XFRZ1 vdd 0 f1inp f1inn vdd f1op f1on comparator
+XFRZ2 vdd 0 f2inp f2inn vdd f2op f2on comparator
+VFD fd 0 dc 0 ac 1
+EF1P f1inp kcm fd 0 0.5
+EF1N f1inn kcm fd 0 -0.5
+EF2P f2inp kcm fd 0 0.5
+EF2N f2inn kcm fd 0 -0.5
+VH1DP xfrz1.dp 0 dc {vdd - 0.3}
+VH1DN xfrz1.dn 0 dc {vdd - 0.3}
+VH1XP xfrz1.xp 0 dc {vdd}
+VH1XN xfrz1.xn 0 dc {vdd}
+VH2DP xfrz2.dp 0 dc {vdd - 0.3}
+VH2DN xfrz2.dn 0 dc {vdd - 0.3}
+VH2XP xfrz2.xp 0 dc {vdd}
+VH2XN xfrz2.xn 0 dc {vdd}
+BF1 f1out 0 v = 1k * (i(vh1dn) - i(vh1dp))
+BF2 f2out 0 v = 1k * (i(vh2dn) - i(vh2dp))
+BTEMP tk 0 v = temper
 
 .option noinit
 
@@ -129,53 +144,81 @@ set ok_comp = 1
 
 * transient through tracking, one sample of 100 mV and a held amplify
 echo "running the transient"
-save vdd clkc cop con vinp vinn gbp gbn topp topn outp outn top2p top2n cmfb
+save vdd vinp vinn x1.gbp x1.gbn x1.topp x1.topn x1.outp x1.outn x1.top2p x1.top2n x1.cmfb
+save tk clkk1 k1inp k1inn xcmp1.dp xcmp1.dn k1op clkk2 k2inp k2inn xcmp2.dp xcmp2.dn k2op
 tran 1n 500n
-set tranplot = $curplot
 let vdd_v = v(vdd)[0]
 set vddv = $&vdd_v
-
-* comparator decision time for 1 mV
 let half = vdd_v / 2
-let t_clk = -1
-let t_p = -1
-let t_n = -1
-meas tran t_clk when v(clkc)=half rise=1 from=15n > /dev/null
-meas tran t_p when v(cop)=half rise=1 from=15n > /dev/null
-meas tran t_n when v(con)=half fall=1 from=15n > /dev/null
-let t_out = t_p
-if t_n > 0 and (t_n < t_p or t_p < 0)
-  let t_out = t_n
+let temp_c = v(tk)[0]
+set tranplot = $curplot
+
+* integration time and drain gain of each comparator for 1 mV
+* The integration runs from the clock edge until the drains' mean has fallen 0.45 V, where the
+* latch pair turns on. Its gain is the drain difference then over the input at the edge.
+let t_int = vector(2)
+let g_int = vector(2)
+let t_dec = vector(2)
+let j = 0
+foreach stage 1 2
+  let clk_vec = v(clkk{$stage})
+  let in_vec = v(k{$stage}inp) - v(k{$stage}inn)
+  let dm_vec = (v(xcmp{$stage}.dp) + v(xcmp{$stage}.dn)) / 2
+  let dd_vec = v(xcmp{$stage}.dn) - v(xcmp{$stage}.dp)
+  let op_vec = v(k{$stage}op)
+  let t_clk = -1
+  let t_end = -1
+  let t_out = -1
+  let v_in = 0
+  let d_end = 0
+  let d_rst = 0
+  meas tran t_clk when clk_vec=half rise=1 from=15n > /dev/null
+  meas tran d_rst find dm_vec at=19.9n > /dev/null
+  let d_mark = d_rst - 0.45
+  meas tran t_end when dm_vec=$&d_mark fall=1 from=19.9n > /dev/null
+  meas tran t_out when op_vec=half rise=1 from=15n > /dev/null
+  if t_clk < 15n or t_end < t_clk or t_out < t_end
+    set ok_comp = 0
+    echo "comparator of stage $stage made no timed decision"
+  else
+    meas tran v_in find in_vec at=$&t_clk > /dev/null
+    meas tran d_end find dd_vec at=$&t_end > /dev/null
+    let t_int[$&j] = t_end - t_clk
+    let g_int[$&j] = d_end / v_in
+    let t_dec[$&j] = t_out - t_clk
+  end
+  let t_int_ps = t_int[$&j] * 1e12
+  let t_dec_ps = t_dec[$&j] * 1e12
+  let g_int_j = g_int[$&j]
+  echo "stage $stage comparator: integration $&t_int_ps ps, drain gain $&g_int_j, decision $&t_dec_ps ps"
+  if g_int_j < 1
+    set ok_comp = 0
+    echo "stage $stage comparator drain gain out of range"
+  end
+  let j = j + 1
 end
-let t_dec = t_out - t_clk
-if t_clk < 15n or t_out < t_clk
-  set ok_comp = 0
-  echo "comparator made no decision"
-  let t_dec = 1
-end
-let f_nb = 1 / (2 * t_dec)
-set f_nbv = $&f_nb
-let t_dec_ps = t_dec * 1e12
-echo "comparator decision time $&t_dec_ps ps, noise bandwidth $f_nbv Hz"
 
 * node values on a 1 ns grid
 let vind = v(vinp) - v(vinn)
-let top1d = v(topp) - v(topn)
-let top2d = v(top2p) - v(top2n)
-let outd = v(outp) - v(outn)
-let outc = (v(outp) + v(outn)) / 2
-let sumc = (v(topp) + v(topn)) / 2
-let gp = v(gbp)
-let gn = v(gbn)
-let tp = v(topp)
-let tn = v(topn)
-let op = v(outp)
-let on = v(outn)
-let cm = v(cmfb)
-let t2p = v(top2p)
-let t2n = v(top2n)
+let top1d = v(x1.topp) - v(x1.topn)
+let top2d = v(x1.top2p) - v(x1.top2n)
+let outd = v(x1.outp) - v(x1.outn)
+let outc = (v(x1.outp) + v(x1.outn)) / 2
+let sumc = (v(x1.topp) + v(x1.topn)) / 2
+let gp = v(x1.gbp)
+let gn = v(x1.gbn)
+let tp = v(x1.topp)
+let tn = v(x1.topn)
+let op = v(x1.outp)
+let on = v(x1.outn)
+let cm = v(x1.cmfb)
+let t2p = v(x1.top2p)
+let t2n = v(x1.top2n)
 linearize vind top1d top2d outd outc sumc gp gn tp tn op on cm t2p t2n
 set linplot = $curplot
+let t_int = {$tranplot}.t_int
+let g_int = {$tranplot}.g_int
+let kt = 1.380649e-23 * ({$tranplot}.temp_c + 273.15)
 
 * sampling gains of the 100 mV sample, read before amplify and before the next tracking
 let gain1 = abs(top1d[95] / vind[59])
@@ -212,8 +255,8 @@ repeat 6
   alter vttn dc = c_tie - d_tie / 2
   alter vtcm dc = m_tie
   op
-  let sc_op = (v(topp) + v(topn)) / 2
-  let cm_op = v(cmfb)
+  let sc_op = (v(x1.topp) + v(x1.topn)) / 2
+  let cm_op = v(x1.cmfb)
   set opplot = $curplot
   setplot $linplot
   let c_miss = {$opplot}.sc_op - sumc_tr
@@ -245,13 +288,13 @@ alter vttp dc = c_tie + d_tie / 2
 alter vttn dc = c_tie - d_tie / 2
 alter vtcm dc = m_lo
 op
-let oc_op = (v(outp) + v(outn)) / 2
+let oc_op = (v(x1.outp) + v(x1.outn)) / 2
 set opplot = $curplot
 setplot $linplot
 let lo_miss = {$opplot}.oc_op - outc_tr
 alter vtcm dc = m_hi
 op
-let oc_op = (v(outp) + v(outn)) / 2
+let oc_op = (v(x1.outp) + v(x1.outn)) / 2
 set opplot = $curplot
 setplot $linplot
 let hi_miss = {$opplot}.oc_op - outc_tr
@@ -263,7 +306,7 @@ repeat 30
   let m_mid = (m_lo + m_hi) / 2
   alter vtcm dc = m_mid
   op
-  let oc_op = (v(outp) + v(outn)) / 2
+  let oc_op = (v(x1.outp) + v(x1.outn)) / 2
   set opplot = $curplot
   setplot $linplot
   let mid_miss = {$opplot}.oc_op - outc_tr
@@ -285,7 +328,7 @@ repeat 5
   alter vttp dc = c_tie + d_tie / 2
   alter vttn dc = c_tie - d_tie / 2
   op
-  let od_op = v(outp) - v(outn)
+  let od_op = v(x1.outp) - v(x1.outn)
   set opplot = $curplot
   setplot $linplot
   let d_miss = {$opplot}.od_op - outd_tr
@@ -303,13 +346,13 @@ end
 alter vttp dc = c_tie + d_tie / 2
 alter vttn dc = c_tie - d_tie / 2
 op
-let op_op = v(outp)
-let on_op = v(outn)
-let tp_op = v(topp)
-let tn_op = v(topn)
-let cm_op = v(cmfb)
-let t2p_op = v(top2p)
-let t2n_op = v(top2n)
+let op_op = v(x1.outp)
+let on_op = v(x1.outn)
+let tp_op = v(x1.topp)
+let tn_op = v(x1.topn)
+let cm_op = v(x1.cmfb)
+let t2p_op = v(x1.top2p)
+let t2n_op = v(x1.top2n)
 set ampop = $curplot
 setplot $linplot
 let a0 = abs({$ampop}.op_op - op[500])
@@ -331,7 +374,7 @@ end
 echo "running .noise in amplify"
 delete all
 save all
-noise v(outp, outn) vin dec 10 1k 100g
+noise v(x1.outp, x1.outn) vin dec 10 1k 100g
 let n_out = onoise_total
 echo "residue amplifier output noise $&n_out V rms"
 set n_outv = $&n_out
@@ -341,8 +384,8 @@ set n_q2v = $&n_q2
 echo "stage-2 sampled charge noise $&n_q2 V rms"
 
 * bias resistor noise
-noise v(vbn) vin dec 2 1k 1meg 1
-let rdeg_noise = onoise_total_r.xbias.xrdeg.rbody
+noise v(x1.vbn) vin dec 2 1k 1meg 1
+let rdeg_noise = onoise_total_r.x1.xbias.xrdeg.rbody
 if rdeg_noise > 0
   echo "bias resistor noise at vbn $&rdeg_noise V rms"
 else
@@ -372,8 +415,8 @@ repeat 44
   alter vtgp dc = gp_tie
   alter vtgn dc = gn_tie
   op
-  let gp_op = v(gbp)
-  let gn_op = v(gbn)
+  let gp_op = v(x1.gbp)
+  let gn_op = v(x1.gbn)
   set opplot = $curplot
   setplot $linplot
   let gp_miss = {$opplot}.gp_op - gp_tr
@@ -394,10 +437,10 @@ let gn_tie = (gn_lo + gn_hi) / 2
 alter vtgp dc = gp_tie
 alter vtgn dc = gn_tie
 op
-let gp_op = v(gbp)
-let gn_op = v(gbn)
-let tp_op = v(topp)
-let tn_op = v(topn)
+let gp_op = v(x1.gbp)
+let gn_op = v(x1.gbn)
+let tp_op = v(x1.topp)
+let tn_op = v(x1.topn)
 set trkop = $curplot
 setplot $linplot
 let a0 = abs({$trkop}.gp_op - gp_tr)
@@ -419,46 +462,99 @@ let n_q1 = onoise_total
 echo "stage-1 sampled charge noise $&n_q1 V rms"
 set n_q1v = $&n_q1
 
-* comparator at its symmetric point in evaluation
-echo "running .noise of the comparator"
+* frozen comparators: drain capacitance from the held drain's admittance at 100 MHz
+echo "running the frozen comparators"
+setplot $linplot
+let s_white = vector(2)
+let c_drain = vector(2)
+let comp_in = vector(2)
+let gm_frozen = vector(2)
 delete all
 save all
-alter vclkc dc = $vddv
-op
-let xd = abs(v(xcmp.xp) - v(xcmp.xn))
-let dd = abs(v(xcmp.dp) - v(xcmp.dn))
-let xp_op = v(xcmp.xp)
-let dp_op = v(xcmp.dp)
-echo "comparator operating point: XP at $&xp_op V, DP at $&dp_op V, XP - XN $&xd V, DP - DN $&dd V"
-if xd > 1m or dd > 1m
-  set ok_comp = 0
-  echo "comparator symmetric operating point not found"
+alter @vfd[acmag] = 0
+alter @vh1dp[acmag] = 1
+alter @vh2dp[acmag] = 1
+ac lin 1 100meg 100meg
+let c1_ac = imag(-i(vh1dp)) / (2 * pi * 100e6)
+let c2_ac = imag(-i(vh2dp)) / (2 * pi * 100e6)
+set acplot = $curplot
+setplot $linplot
+let c_drain[0] = {$acplot}.c1_ac
+let c_drain[1] = {$acplot}.c2_ac
+alter @vh1dp[acmag] = 0
+alter @vh2dp[acmag] = 0
+alter @vfd[acmag] = 1
+
+* white input-referred density, read at 1 GHz
+* There the input pair's flicker noise has fallen to a few percent and the gate-drain feedthrough
+* has not yet set in.
+let j = 0
+foreach stage 1 2
+  noise v(f{$stage}out) vfd dec 20 10meg 10g
+  setplot previous
+  let m_f = abs(frequency - 1e9)
+  let s_1g = vecmax((m_f eq vecmin(m_f)) * inoise_spectrum)
+  let gm_10m = onoise_spectrum[0] / inoise_spectrum[0] / 1k
+  set nzplot = $curplot
+  setplot $linplot
+  let s_white[$&j] = {$nzplot}.s_1g
+  let gm_frozen[$&j] = {$nzplot}.gm_10m
+  let j = j + 1
 end
 
-* The input-referred density is integrated from 1 kHz, like the other parts, up to 1 / (2 t_dec),
-* the noise bandwidth of an integrator that runs for the decision time. At this static point the
-* input pair is in triode (DP near ground), so the estimate is high for a regenerating comparator.
-set n_compv = 0
-if $ok_comp > 0
-  noise v(xcmp.xp, xcmp.xn) vcd dec 10 1k $f_nbv
-  let n_comp = inoise_total
-  echo "comparator input noise $&n_comp V rms"
-  set n_compv = $&n_comp
+* sigma^2 = S_v / (2 T_int) plus each drain's kT/C reset noise through the drain gain
+let j = 0
+repeat 2
+  let s_j = s_white[$&j]
+  let t_j = t_int[$&j]
+  let g_j = g_int[$&j]
+  let c_j = c_drain[$&j]
+  let var_int = 0
+  let var_rst = 0
+  let g_frozen = 0
+  if t_j > 0 and g_j > 0 and c_j > 0 and s_j > 0
+    let g_frozen = gm_frozen[$&j] * t_j / c_j
+  end
+  * The tail is still turning on for much of T_int, so the frozen gain overstates the
+  * transient's. The integration time is shortened by their ratio, which keeps the estimate
+  * on the safe side.
+  if g_frozen > 0
+    let t_eff = t_j * g_j / g_frozen
+    if t_eff > t_j
+      let t_eff = t_j
+    end
+    let var_int = s_j * s_j / (2 * t_eff)
+    let var_rst = 2 * kt / c_j / (g_j * g_j)
+  else
+    set ok_comp = 0
+  end
+  let comp_in[$&j] = sqrt(var_int + var_rst)
+  let s_nv = s_j * 1e9
+  let c_ff = c_j * 1e15
+  let int_mv = sqrt(var_int) * 1000
+  let rst_mv = sqrt(var_rst) * 1000
+  let stage = j + 1
+  echo "stage $&stage comparator: $&s_nv nV/rtHz white, drain $&c_ff fF, integration $&int_mv mV, reset $&rst_mv mV rms at its input"
+  echo "stage $&stage comparator: frozen gm T_int / C_drain is $&g_frozen against the transient's drain gain $&g_j"
+  let j = j + 1
 end
 
 * refer to the input and sum in power
-setplot $linplot
 if $n_q1v <= 0 or $n_outv <= 0 or $n_q2v <= 0
   set ok = 0
-end
-if $n_compv <= 0
-  set ok_comp = 0
 end
 let p1 = $n_q1v / gain1 * 1000
 let p2 = $n_outv / 4 * 1000
 let p3 = $n_q2v / gain2 / 4 * 1000
-let p4 = $n_compv / 4 * 1000
+let p4 = comp_in[1] / gain2 / 4 * 1000
+let comp1_mv = comp_in[0] * 1000
+let comp2_mv = comp_in[1] * 1000
 let total = sqrt(p1 * p1 + p2 * p2 + p3 * p3 + p4 * p4)
+echo "every figure below is an estimate from .noise, with the comparators frozen in their integration phase"
+if $ok_comp > 0
+  echo "comp1_noise_mv = $&comp1_mv"
+  echo "comp2_noise_mv = $&comp2_mv"
+end
 if $ok > 0
   echo "noise_sampling_mv = $&p1"
   echo "noise_amplifier_mv = $&p2"
