@@ -2,14 +2,15 @@
 
 CONFIG := signoff/mikshape.toml
 CORNER ?= tt
-BENCHES := amp_dc amp_loop amp_settle comparator_offset noise bias_startup sample_boost conversions dc_codes
+BENCHES := amp_dc amp_loop amp_settle amp_offset comparator_offset noise bias_startup sample_boost aperture conversions dc_codes
 
-.PHONY: all test signoff tone $(BENCHES)
+.PHONY: all test signoff tone conversions-mismatch $(BENCHES)
 
 all: ctrl-vvp layout
 
 include tb/ctrl.mk
 include layout/layout.mk
+include crossings/crossings.mk
 
 # one bench at one corner
 $(BENCHES): all
@@ -26,3 +27,8 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the tone at tt on five fixed-seed mismatch samples, outside CI
+conversions-mismatch: all
+	signoff sim $(CONFIG) conversions --corner tt --samples 5 --out build/conversions_mismatch
+	@grep -H "max_error_lsb" build/conversions_mismatch/spec/conversions/tt*/command.log

@@ -58,14 +58,15 @@ VTCM tiecm 0 dc 0.9
 * The top-plate voltage alone also carries the bottom switches' noise far above the top switch's
 * pole, where it moves no charge, and its integral then grows with the upper frequency. Each probe
 * is an observer (its output drives nothing), and its coefficient is set from the measured gain.
-* BQ1 is the only line that names nets inside the first-stage array (the units' bottom plates).
+* BQ1 is the only line that names nets inside the first-stage array, the units' bottom plates as
+* the extraction names them.
 VK1 k1 0 dc 0
 VK2 k2 0 dc 0
-BQ1 q1 0 v = v(x1.topp) - v(x1.topn) - v(k1) * (v(x1.xa1.xp0.bot) + v(x1.xa1.xp1.bot)
-+ + v(x1.xa1.xp2.bot) + v(x1.xa1.xp3.bot) + v(x1.xa1.xp4.bot) + v(x1.xa1.xp5.bot)
-+ + v(x1.xa1.xp6.bot) + v(x1.xa1.xp7.bot) - v(x1.xa1.xn0.bot) - v(x1.xa1.xn1.bot)
-+ - v(x1.xa1.xn2.bot) - v(x1.xa1.xn3.bot) - v(x1.xa1.xn4.bot) - v(x1.xa1.xn5.bot)
-+ - v(x1.xa1.xn6.bot) - v(x1.xa1.xn7.bot))
+BQ1 q1 0 v = v(x1.topp) - v(x1.topn) - v(k1) * (v(x1.xa1.xp0_bot) + v(x1.xa1.xp1_bot)
++ + v(x1.xa1.xp2_bot) + v(x1.xa1.xp3_bot) + v(x1.xa1.xp4_bot) + v(x1.xa1.xp5_bot)
++ + v(x1.xa1.xp6_bot) + v(x1.xa1.xp7_bot) - v(x1.xa1.xn0_bot) - v(x1.xa1.xn1_bot)
++ - v(x1.xa1.xn2_bot) - v(x1.xa1.xn3_bot) - v(x1.xa1.xn4_bot) - v(x1.xa1.xn5_bot)
++ - v(x1.xa1.xn6_bot) - v(x1.xa1.xn7_bot))
 BQ2 q2 0 v = v(t2cp) - v(t2cn) - v(k2) * (64 * (v(xa2c.xp0.bot) - v(xa2c.xn0.bot))
 + + 32 * (v(xa2c.xp1.bot) - v(xa2c.xn1.bot)) + 16 * (v(xa2c.xp2.bot) - v(xa2c.xn2.bot))
 + + 8 * (v(xa2c.xp3.bot) - v(xa2c.xn3.bot)) + 4 * (v(xa2c.xp4.bot) - v(xa2c.xn4.bot))
