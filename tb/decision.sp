@@ -1,0 +1,161 @@
+mikshape stage-1 decision error: DAC settling, kickback and reference bounce
+
+* The summing-node difference at each stage-1 comparator edge of a clocked conversion is set
+* against its settled value from a later conversion that makes the same DAC moves with the
+* comparator idle. Decision 1 follows sampling, decisions 2 and 3 follow a move of 4 and then
+* 2 units. Conversions 1 to 4 run at +0.6 V with the units moved to VREFP, 5 to 8 at -0.6 V
+* moved the other way. The logic's 1.5 ns from clock edge to array is kept.
+
+.include $ROOT/spice/mikshape_core.sp
+
+X1 vdd 0 vinp vinn vrefp vrefn vcm
++ trk1 top1 0 up03 up03 up03 up03 up45 up45 0 dn03 dn03 dn03 dn03 dn45 dn45 0
++ clkc1 c1p c1n
++ 0 0 0 0 0 0 up2 0 0 0 0 0 0 dn2 0 0
++ 0 c2p c2n mikshape_core
+
+* supplies and references
+VDD vdd 0 {vdd}
+VREFP vrefp_src 0 1.4
+VREFN vrefn_src 0 0.4
+VCM vcm_src 0 0.9
+RREFP vrefp_src vrefp 2
+RREFN vrefn_src vrefn 2
+RVCM vcm_src vcm 2
+
+* input through 100 ohm a side: 0, +0.6 V from 195 ns, -0.6 V from 995 ns
+VIN din 0 pwl(0 0 195n 0 196n 0.6 995n 0.6 996n -0.6)
+VINCM incm 0 0.9
+EINP vinp_src incm din 0 0.5
+EINN vinn_src incm din 0 -0.5
+RINP vinp_src vinp 100
+RINN vinn_src vinn 100
+
+* sampling, one conversion every 200 ns
+VTOP1 top1 0 pulse(0 {vdd} 0 150p 150p 49.85n 200n)
+VTRK1 trk1 0 pulse(0 {vdd} 0 150p 150p 54.85n 200n)
+
+* comparator clocked in conversions 1 and 5 only
+VCLKC1 clkc1 0 pwl(0 0 261.5n 0 261.65n {vdd} 266.5n {vdd} 266.65n 0 271.5n 0 271.65n {vdd}
++ 276.5n {vdd} 276.65n 0 281.5n 0 281.65n {vdd} 286.5n {vdd} 286.65n 0 1061.5n 0 1061.65n {vdd}
++ 1066.5n {vdd} 1066.65n 0 1071.5n 0 1071.65n {vdd} 1076.5n {vdd} 1076.65n 0 1081.5n 0
++ 1081.65n {vdd} 1086.5n {vdd} 1086.65n 0)
+
+* DAC moves: 4 units after decision 1, 2 more after decision 2
+VUP03 up03 0 pwl(0 0 266.5n 0 266.65n {vdd} 390n {vdd} 390.15n 0 466.5n 0 466.65n {vdd} 590n {vdd}
++ 590.15n 0 666.5n 0 666.65n {vdd} 790n {vdd} 790.15n 0)
+VUP45 up45 0 pwl(0 0 276.5n 0 276.65n {vdd} 390n {vdd} 390.15n 0 676.5n 0 676.65n {vdd} 790n {vdd}
++ 790.15n 0)
+VDN03 dn03 0 pwl(0 0 1066.5n 0 1066.65n {vdd} 1190n {vdd} 1190.15n 0 1266.5n 0 1266.65n {vdd}
++ 1390n {vdd} 1390.15n 0 1466.5n 0 1466.65n {vdd} 1590n {vdd} 1590.15n 0)
+VDN45 dn45 0 pwl(0 0 1076.5n 0 1076.65n {vdd} 1190n {vdd} 1190.15n 0 1476.5n 0 1476.65n {vdd}
++ 1590n {vdd} 1590.15n 0)
+
+* stage 2 draws on the references in the same cycles
+VUP2 up2 0 pwl(0 0 266.5n 0 266.65n {vdd} 390n {vdd} 390.15n 0)
+VDN2 dn2 0 pwl(0 0 1066.5n 0 1066.65n {vdd} 1190n {vdd} 1190.15n 0)
+
+.save v(x1.topp) v(x1.topn) v(clkc1) v(vdd) v(vinp) v(vinn) v(vrefp) v(vrefn)
+.control
+set num_threads=1
+tran 0.1n 1800n
+
+let half = v(vdd)[0] / 2
+let vtop = v(x1.topp) - v(x1.topn)
+let vref = v(vrefp) - v(vrefn)
+let ok = 1
+
+* decision edges of the clocked conversions
+let e1 = -1
+let e2 = -1
+let e3 = -1
+let e5 = -1
+let e6 = -1
+let e7 = -1
+meas tran e1 when v(clkc1)=half rise=1
+meas tran e2 when v(clkc1)=half rise=2
+meas tran e3 when v(clkc1)=half rise=3
+meas tran e5 when v(clkc1)=half rise=4
+meas tran e6 when v(clkc1)=half rise=5
+meas tran e7 when v(clkc1)=half rise=6
+if e1 < 250n or e3 > 300n or e5 < 1050n or e7 > 1100n
+  let ok = 0
+  echo "comparator edges not found"
+end
+
+* summing node at each edge, and settled from the idle conversions
+let a1 = 99
+let a2 = 99
+let a3 = 99
+let b1 = 99
+let b2 = 99
+let b3 = 99
+meas tran a1 find vtop at=e1
+meas tran a2 find vtop at=e2
+meas tran a3 find vtop at=e3
+meas tran b1 find vtop at=e5
+meas tran b2 find vtop at=e6
+meas tran b3 find vtop at=e7
+let s_a1 = 99
+let s_a2 = 99
+let s_a3 = 99
+let s_b1 = 99
+let s_b2 = 99
+let s_b3 = 99
+meas tran s_a2 find vtop at=585n
+meas tran s_a3 find vtop at=785n
+meas tran s_a1 find vtop at=985n
+meas tran s_b2 find vtop at=1385n
+meas tran s_b3 find vtop at=1585n
+meas tran s_b1 find vtop at=1785n
+
+* attenuation from the settled sample and the input at its pins
+let vin_a = 99
+let vin_b = 99
+meas tran vin_a find v(vinp) at=940n
+meas tran vin_b find v(vinp) at=1740n
+let vin_an = 99
+let vin_bn = 99
+meas tran vin_an find v(vinn) at=940n
+meas tran vin_bn find v(vinn) at=1740n
+let gain = (s_b1 - s_a1) / ((vin_a - vin_an) - (vin_b - vin_bn))
+if gain < 0.3 or gain > 1
+  let ok = 0
+  echo "attenuation out of range"
+end
+
+* errors referred to the converter input
+let err = vector(6)
+let err[0] = (a1 - s_a1) / gain
+let err[1] = (a2 - s_a2) / gain
+let err[2] = (a3 - s_a3) / gain
+let err[3] = (b1 - s_b1) / gain
+let err[4] = (b2 - s_b2) / gain
+let err[5] = (b3 - s_b3) / gain
+let worst = vecmax(abs(err)) * 1000
+let e_mv = err * 1000
+echo "attenuation $&gain"
+echo "input-referred error at decisions 1 to 3, +0.6 V: $&e_mv[0] $&e_mv[1] $&e_mv[2] mV"
+echo "input-referred error at decisions 1 to 3, -0.6 V: $&e_mv[3] $&e_mv[4] $&e_mv[5] mV"
+
+* reference span at the edges of the clocked conversions against the idle ones
+let r = vector(6)
+let r_idle = 0
+meas tran r_idle find vref at=985n
+let k = 0
+foreach edge $&e1 $&e2 $&e3 $&e5 $&e6 $&e7
+  let r_k = 0
+  meas tran r_k find vref at=$edge
+  let r[k] = r_k - r_idle
+  let k = k + 1
+end
+let bounce = vecmax(abs(r)) * 1000
+echo "reference span at the edges, less its idle value: largest $&bounce mV"
+
+if ok > 0
+  echo "decision_error_mv = $&worst"
+  echo "reference_bounce_mv = $&bounce"
+  echo "attenuation = $&gain"
+end
+.endc
+.end
