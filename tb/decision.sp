@@ -133,10 +133,15 @@ let err[3] = (b1 - s_b1) / gain
 let err[4] = (b2 - s_b2) / gain
 let err[5] = (b3 - s_b3) / gain
 let worst = vecmax(abs(err)) * 1000
-let e_mv = err * 1000
+let ea1 = err[0] * 1000
+let ea2 = err[1] * 1000
+let ea3 = err[2] * 1000
+let eb1 = err[3] * 1000
+let eb2 = err[4] * 1000
+let eb3 = err[5] * 1000
 echo "attenuation $&gain"
-echo "input-referred error at decisions 1 to 3, +0.6 V: $&e_mv[0] $&e_mv[1] $&e_mv[2] mV"
-echo "input-referred error at decisions 1 to 3, -0.6 V: $&e_mv[3] $&e_mv[4] $&e_mv[5] mV"
+echo "input-referred error at decisions 1 to 3, +0.6 V: $&ea1 $&ea2 $&ea3 mV"
+echo "input-referred error at decisions 1 to 3, -0.6 V: $&eb1 $&eb2 $&eb3 mV"
 
 * reference span at the edges of the clocked conversions against the idle ones
 let r = vector(6)
