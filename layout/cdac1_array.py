@@ -23,7 +23,7 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PITCH = 4.5
 CAP = 3.0
 RIM = 0.14
-HALF_CHANNEL = 9.0
+HALF_CHANNEL = 10.4
 # DWA pair j (positive unit j, negative unit 6-j) to its column; pair 7 is the eighth units
 PAIR_COLUMNS = {0: 0, 1: 1, 2: 2, 3: 3, 7: 6, 4: 7, 5: 8, 6: 9}
 CF_COLUMNS = (4, 5)
@@ -60,13 +60,19 @@ VCM2_RAIL = (7.70, 8.00)
 VDD_RAIL = (HALF_CHANNEL - 0.15, HALF_CHANNEL + 0.15)
 NTAP = (HALF_CHANNEL - 0.16, HALF_CHANNEL + 0.16)
 
-# Gate-line levels on met3, kept 1.45 um clear of the MIM plates; the first one is a VSS
-# shield between the plates and the gate lines
-SHIELD_U = 1.45
-LEVEL_FIRST = SHIELD_U + 0.64
+# Gate-line band. Magic couples a met4 edge to every met3 shape within its 8 um side halo,
+# whatever lies between, and to lower layers unless met3 covers them. The gate lines therefore
+# run on met3 and met4 levels at least one halo from the top-plate met4 of both rows, and a
+# VSS met3 sheet covers everything of theirs between the plates and the band.
+HALO = 8.0
+PLATE_METAL_EDGE = -CAP / 2 + 0.415
+LEVEL_FIRST = PLATE_METAL_EDGE + HALO + 0.05
 LEVEL_PITCH = 0.64
 LEVEL_WIDTH = 0.34
 LEVEL_COUNT = 11
+LANDING_HALF = 0.355
+# the sheet keeps 1.34 um from the plates (capm.11) and 0.4 um from the band (m3.3d)
+SHEET = (1.35, LEVEL_FIRST - 0.4)
 
 # Edge bands (u)
 CF_RAIL = (-9.40, -9.00)
@@ -86,6 +92,8 @@ TOP_LEFT = 49.1
 # Top-plate exit over the ring column, kept clear of the last unit
 EXIT_X = 50.8
 EXIT_SHIFT = 0.9
+BAR_LEFT = 4.0
+STUB_X = 3.70
 
 
 def x0(column):
@@ -98,6 +106,11 @@ def nm(value):
 
 def mid(band):
     return (band[0] + band[1]) / 2
+
+
+def frame_inner():
+    """x of the ring frame's inner edges beside the end units."""
+    return x0(-1) + 0.75 + CAP + RIM, x0(10) + 0.75 - RIM
 
 
 class Drawing:
@@ -368,10 +381,14 @@ def channel(half):
     for text, band in ((half.names["VIN"], VIN_RAIL), (half.names["GB"], GB_RAIL)):
         half.label("met1", text, RAIL_LEFT + 0.1, mid(band))
 
-    # shield the gate lines from the plates
-    half.box("met3", LEFT_EDGE, SHIELD_U, RIGHT_EDGE, SHIELD_U + LEVEL_WIDTH)
+    # cover the switches and their gate tracks with the VSS sheet, down to the ring frame at
+    # both sides where the straps pass the ends of the top-plate bar
+    inner_left, inner_right = frame_inner()
+    half.box("met3", LEFT_EDGE, SHEET[0], RIGHT_EDGE, SHEET[1])
+    half.box("met3", LEFT_EDGE, FRAME_SIDE_U, inner_left, SHEET[0])
+    half.box("met3", inner_right, FRAME_SIDE_U, RIGHT_EDGE, SHEET[0])
     for x in (LEFT_STRAPS["VSS"], RIGHT_STRAPS["VSS"]):
-        via2(half, x, SHIELD_U + LEVEL_WIDTH / 2, met3=False)
+        via2(half, x, SHEET[0] + 0.4, met3=False)
 
 
 # Unit row
@@ -382,8 +399,8 @@ def row(half):
         if column not in CF_COLUMNS:
             unit_switches(half, column)
 
-    # join the top plates by one bar reaching over the ring units at both ends
-    half.box("met4", EXIT_X - 2 * (EXIT_X - x0(5)) - 0.2, -CAP / 2 - 0.15, EXIT_X + 0.2, -CAP / 2 + 0.15)
+    # join the top plates by one bar, from just short of the ring to the exit
+    half.box("met4", BAR_LEFT, -CAP / 2 - 0.15, EXIT_X + 0.2, -CAP / 2 + 0.15)
 
     # drop the Cf plates to their switches in met1, keeping a stub like a unit's track
     for column in CF_COLUMNS:
@@ -405,12 +422,17 @@ def ring(half):
 
     # draw one met3 frame for the ring's plates and tie it to the left VSS strap
     plate_top = -4.5 + RIM
-    inner_left, inner_right = x0(-1) + 0.75 + CAP + RIM, x0(10) + 0.75 - RIM
+    inner_left, inner_right = frame_inner()
     outer_right = x0(10) + 0.75 + CAP + RIM + 0.6
     half.box("met3", LEFT_EDGE, FRAME_U, outer_right, plate_top)
     half.box("met3", LEFT_EDGE, FRAME_U, inner_left, FRAME_SIDE_U)
     half.box("met3", inner_right, FRAME_U, outer_right, FRAME_SIDE_U)
     via2(half, LEFT_STRAPS["VSS"], 0.45, met3=False)
+
+    # put a VSS met2 stub between the bar's end and the left straps. Magic couples the end to
+    # the nearest met2 strap in spite of the frame above it, so the stub takes that place.
+    half.box("met2", STUB_X - 0.15, -CAP / 2 - 0.8, STUB_X + 0.16, 0.7)
+    half.box("via2", STUB_X - 0.1, 0.35, STUB_X + 0.1, 0.55)
 
 
 # Edge band: feedback-capacitor switches and top-plate switches
@@ -484,56 +506,108 @@ def edge(half):
     half.label("met4", names["TOP"], EXIT_X, u_stack)
 
 
-# Gate lines: met2 tracks up from the gate pads, then met3 levels out to the cell sides
+# Gate lines: met2 tracks from the gate pads under the sheet, then met3 and met4 levels in
+# the band out to the cell sides
 
-def levels(half, lines):
-    """Puts each (name, x, side) line on the first free level and draws it."""
-    taken = [[] for _ in range(LEVEL_COUNT)]
-    for name, x, side in lines:
-        low, high = (LEFT_EDGE, x + 0.25) if side == "left" else (x - 0.25, RIGHT_EDGE)
-        for level, spans in enumerate(taken):
-            if all(high + 0.3 <= a or b + 0.3 <= low for a, b in spans):
-                spans.append((low, high))
-                break
-        else:
-            raise RuntimeError(f"no free level for {name}")
-        u = LEVEL_FIRST + LEVEL_PITCH * level
-        half.box("met3", low, u, high, u + LEVEL_WIDTH)
-        via2(half, x, u + LEVEL_WIDTH / 2, met3=False)
-        yield name, x, u + LEVEL_WIDTH / 2
-        edge_x = LEFT_EDGE + 0.2 if side == "left" else RIGHT_EDGE - 0.2
-        half.label("met3", name, edge_x, u + LEVEL_WIDTH / 2)
+def level_u(position):
+    return LEVEL_FIRST + LEVEL_PITCH * position
+
+
+def fits(slot, x, line_x):
+    """Whether a line at x can join the lines already on one level (slot -> x)."""
+    taken = dict(line_x)
+    taken[slot] = x
+    gap = 0.25 + 0.3 + LANDING_HALF
+    left3, left4 = taken.get((3, "left")), taken.get((4, "left"))
+    right3, right4 = taken.get((3, "right")), taken.get((4, "right"))
+    rules = [(left3, left4, gap), (right4, right3, gap), (left3, right4, gap), (left4, right3, gap),
+             (left4, right4, 0.8), (left3, right3, 0.8)]
+    return all(a is None or b is None or b - a >= need for a, b, need in rules)
+
+
+def assign_levels(lines):
+    """Gives every line a level and a metal. Per side, the met3 levels take the lines whose
+    tracks are nearest the cell edge, so a met4 line's via pad clears the met3 line below it.
+    A bottom-half line must sit below a top-half line on the same track."""
+    for side in ("left", "right"):
+        group = sorted((line for line in lines if line["side"] == side), key=lambda line: line["x"])
+        outer = group[:LEVEL_COUNT] if side == "left" else group[-LEVEL_COUNT:]
+        names = {line["name"] for line in outer}
+        for line in group:
+            line["metal"] = 3 if line["name"] in names else 4
+    order = sorted(lines, key=lambda line: (line["half"] == "top", line["x"]))
+    levels = [dict() for _ in range(LEVEL_COUNT)]
+
+    def place(index):
+        if index == len(order):
+            return True
+        line = order[index]
+        slot = (line["metal"], line["side"])
+        for position, taken in enumerate(levels):
+            if slot in taken:
+                continue
+            below = line.get("below")
+            if below is not None and not ("level" in below and below["level"] < position):
+                continue
+            if not fits(slot, line["x"], {k: v["x"] for k, v in taken.items()}):
+                continue
+            taken[slot] = line
+            line["level"] = position
+            if place(index + 1):
+                return True
+            del taken[slot]
+            del line["level"]
+        return False
+
+    if not place(0):
+        raise RuntimeError("no level assignment for the gate lines")
 
 
 def gate_lines(bottom, top):
     span = 2 * HALF_CHANNEL
     pad_n, pad_p = NPAD_U + 0.165, PPAD_U + 0.165
+    assert level_u(LEVEL_COUNT - 1) + LEVEL_WIDTH <= span - LEVEL_FIRST
 
-    # collect each half's lines: name, track x, the u of its gate via, and its side
-    sets = {bottom: [], top: []}
+    # collect the lines in the bottom half's u: name, track x, gate via, side and crossing
+    lines = []
+
+    def add(name, x, u_via, side, half, crossing=False):
+        line = {"name": name, "x": x, "via": u_via, "side": side, "half": half, "crossing": crossing}
+        lines.append(line)
+        return line
+
     for pair, column in PAIR_COLUMNS.items():
         base = x0(column)
         side = "left" if column < 4 else "right"
         if pair == 7:
-            sets[bottom].append(("TRK_B", base + TRACK_CM, pad_n, side))
-            sets[top].append(("TRK_D", base + TRACK_CMB, pad_p, side))
+            add("TRK_B", base + TRACK_CM, pad_n, side, "bottom", True)
+            add("TRK_D", base + TRACK_CMB, span - pad_p, side, "top", True)
             continue
         cm_side = "right" if column == 3 else side
-        sets[bottom] += [(f"UB{pair}", base + TRACK_UP, pad_p, side),
-                         (f"DD{pair}", base + TRACK_DN, pad_n, side),
-                         (f"CM{pair}", base + TRACK_CM, pad_n, cm_side)]
-        sets[top] += [(f"DB{pair}", base + TRACK_UP, pad_p, side),
-                      (f"UD{pair}", base + TRACK_DN, pad_n, side),
-                      (f"CMB{pair}", base + TRACK_CMB, pad_p, cm_side)]
+        up = add(f"UB{pair}", base + TRACK_UP, pad_p, side, "bottom")
+        down = add(f"DD{pair}", base + TRACK_DN, pad_n, side, "bottom")
+        add(f"CM{pair}", base + TRACK_CM, pad_n, cm_side, "bottom", True)
+        add(f"DB{pair}", base + TRACK_UP, span - pad_p, side, "top")["below"] = up
+        add(f"UD{pair}", base + TRACK_DN, span - pad_n, side, "top")["below"] = down
+        add(f"CMB{pair}", base + TRACK_CMB, span - pad_p, cm_side, "top", True)
+    assign_levels(lines)
 
-    # the VCM gates take the levels nearest the plates and the reference gates the far ones,
-    # because a reference gate swings with its unit's step and its coupling acts as unit mismatch
-    for half, lines in sets.items():
-        lines.sort(key=lambda line: (line[3] == "right", line[0][0] in "UD", line[1]))
-        vias = {name: u for name, _, u, _ in lines}
-        for name, x, u_level in levels(half, [(n, x, s) for n, x, _, s in lines]):
-            u_via = vias[name]
-            track(half, x, min(u_via, u_level) - 0.185, max(u_via, u_level) + 0.185)
+    # draw each level with its via stack and the track down or up to its gate
+    for line in lines:
+        name, x, side = line["name"], line["x"], line["side"]
+        low = level_u(line["level"])
+        u = low + LEVEL_WIDTH / 2
+        layer = f"met{line['metal']}"
+        x1, x2 = (LEFT_EDGE, x + 0.25) if side == "left" else (x - 0.25, RIGHT_EDGE)
+        bottom.box(layer, x1, low, x2, low + LEVEL_WIDTH)
+        via2(bottom, x, u, met3=False)
+        if line["metal"] == 4:
+            bottom.box("met3", x - LANDING_HALF, low, x + LANDING_HALF, low + LEVEL_WIDTH)
+            via3(bottom, x, u)
+        if not line["crossing"]:
+            track(bottom, x, min(line["via"], u) - 0.185, max(line["via"], u) + 0.185)
+        edge_x = LEFT_EDGE + 0.2 if side == "left" else RIGHT_EDGE - 0.2
+        bottom.label(layer, name, edge_x, u)
 
     # cross the channel with the shared CM and CMB tracks
     for pair, column in PAIR_COLUMNS.items():

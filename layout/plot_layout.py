@@ -9,6 +9,7 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "cdac1_array.gds")
 PNG = os.path.join(ROOT, "doc", "cdac1_array_layout.png")
+WIDTH = 1000
 
 # Layers drawn, bottom to top, with fill colour and dither pattern
 STYLE = [
@@ -46,10 +47,13 @@ def main():
         props.width = 1
         view.insert_layer(view.end_layers(), props)
 
+    # size the picture to the cell's own proportions
+    box = view.cellview(index).layout().top_cell().dbbox()
+    height = int(round(WIDTH * box.height() / box.width()))
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 1000, 880)
+    view.save_image(PNG, WIDTH, height)
     print(f"plot_layout: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
     return 0
 
