@@ -1,46 +1,56 @@
-* residue amplifier loop gain
+mikshape residue amplifier loop gain through the first-stage array
 
-.param vcm=0.9
+* supplies and references, 0.35 V either side of VCM as in amp_dc
+VDD vdd 0 {vdd}
+VREFP vrefp_src 0 1.25
+VREFN vrefn_src 0 0.55
+VCM vcm_src 0 0.9
+RREFP vrefp_src vrefp 2
+RREFN vrefn_src vrefn 2
+RVCM vcm_src vcm 2
 
-* supplies and references
-Vsup vdd 0 {vdd}
-Vref vcm 0 {vcm}
+* bias and amplifier, inputs crossed as in the converter and broken for injection
+XBIAS vdd 0 vbp vbpc vbnc vbn bias_gen
+XAMP vdd 0 ainp ainn outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
 
-* bias and amplifier
-xbias vdd 0 vbp vbpc vbnc vbn bias_gen
-xdut vdd 0 ainp ainn outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
+* first-stage array with its drivers, sampling gates held off and TRK low
+XD1 vdd 0 0 top amp 0 0 0 0 0 0 0 dn0 0 0 0 0 0 0
++ trk_b trk_d top_b top_d amp_b amp_d
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ud0 ud1 ud2 ud3 ud4 ud5 ud6
++ db0 db1 db2 db3 db4 db5 db6 dd0 dd1 dd2 dd3 dd4 dd5 dd6
++ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cmb0 cmb1 cmb2 cmb3 cmb4 cmb5 cmb6 cdac1_drivers
+XA1 vdd 0 vcm vcm 0 0 vrefp vrefn vcm topp topn outp outn
++ trk_b trk_d top_b top_d amp_b amp_d
++ ub0 ub1 ub2 ub3 ub4 ub5 ub6 ud0 ud1 ud2 ud3 ud4 ud5 ud6
++ db0 db1 db2 db3 db4 db5 db6 dd0 dd1 dd2 dd3 dd4 dd5 dd6
++ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cmb0 cmb1 cmb2 cmb3 cmb4 cmb5 cmb6 cdac1_array
+
+* stage-1 comparator on the summing nodes, clock held low as in amplify
+XC1 vdd 0 topp topn 0 c1p c1n comparator
+CWC1P c1p 0 10f
+CWC1N c1n 0 10f
+
+* stage-2 load, 1.1 pF per side
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * amplify control, two 200 ns cycles and then a held amplify
 * The last amplify is held for 1 us because CMFB still moves by about 15 uV after 100 ns, and the
 * common-mode gain with CMFB tied is several thousand, so .op only matches a fully settled point.
-Vamp ampsrc 0 dc {vdd} pwl(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd}
+* The dc values are the held state, which .op and .ac use.
+VAMP amp 0 dc {vdd} pwl(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd}
 + 400n {vdd} 400.2n 0 500n 0 500.2n {vdd})
-Ramp ampsrc amp 100
 
-* summing-node reset, released 15 ns before amplify and closed 2 ns after it ends
-Vsum sumctl 0 dc 0 pwl(0 1 85n 1 85.2n 0 202n 0 202.2n 1 285n 1 285.2n 0 402n 0 402.2n 1
-+ 485n 1 485.2n 0)
-Srstp sump vcm sumctl 0 swsum
-Srstn sumn vcm sumctl 0 swsum
-.model swsum sw vt=0.5 vh=0.01 ron=100 roff=1e13
+* top plates released 15 ns before amplify and closed 2 ns after it ends
+VTOP top 0 dc 0 pwl(0 {vdd} 85n {vdd} 85.2n 0 202n 0 202.2n {vdd} 285n {vdd} 285.2n 0 402n 0 402.2n {vdd}
++ 485n {vdd} 485.2n 0)
 
 * one residue step of +0.35 V out in the second cycle, zero in the first and third
-Vbotp botsrcp 0 dc {vcm} pwl(0 {vcm} 290n {vcm} 292n {vcm+0.04375} 405n {vcm+0.04375} 407n {vcm})
-Vbotn botsrcn 0 dc {vcm} pwl(0 {vcm} 290n {vcm} 292n {vcm-0.04375} 405n {vcm-0.04375} 407n {vcm})
-Rbotp botsrcp botp 200
-Rbotn botsrcn botn 200
+VDN0 dn0 0 dc 0 pwl(0 0 290n 0 290.2n {vdd} 405n {vdd} 405.2n 0)
 
-* input units, 8 x 20 fF per side
-XCINP botp sump sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
-XCINN botn sumn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=8
-
-* feedback units, 2 x 20 fF per side
-XCFP outn sump sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
-XCFN outp sumn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2
-
-* loop-break injection at the amplifier inputs
-Vinjp ainp sump dc 0 ac 0
-Vinjn ainn sumn dc 0 ac 0
+* loop-break injection at the amplifier inputs, INP on topn and INN on topp
+Vinjp ainp topn dc 0 ac 0
+Vinjn ainn topp dc 0 ac 0
 Iinjp 0 ainp dc 0 ac 0
 Iinjn 0 ainn dc 0 ac 0
 
@@ -50,32 +60,24 @@ Icmn 0 outn dc 0 ac 0
 
 * ties for .op and .ac
 * The sources take the settled values of the transient before .op. 1 TOhm keeps the ties out of the transient.
-Rtsp sump tiesp 1e12
-Rtsn sumn tiesn 1e12
+Rtsp topn tiesp 1e12
+Rtsn topp tiesn 1e12
 Rtcm cmfb tiecm 1e12
-Vtsp tiesp 0 dc {vcm}
-Vtsn tiesn 0 dc {vcm}
-Vtcm tiecm 0 dc {vcm}
-
-* comparator input and wiring on the summing nodes
-XCPP sump 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCPN sumn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* stage-2 load, 1.1 pF per side
-XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+Vtsp tiesp 0 dc 0.9
+Vtsn tiesn 0 dc 0.9
+Vtcm tiecm 0 dc 0.9
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(ainp) v(ainn) v(cmfb) i(vinjp) i(vinjn)
+save v(outp) v(outn) v(topn) v(topp) v(ainp) v(ainn) v(cmfb) i(vinjp) i(vinjn)
 tran 0.1n 1500n
 
 * settled values at the end of the held amplify, and the settling time constant of the step
 let vout = v(outp) - v(outn)
 let vop = v(outp)
 let von = v(outn)
-let sp = v(sump)
-let sn = v(sumn)
+let sp = v(topn)
+let sn = v(topp)
 let cm = v(cmfb)
 linearize vout vop von sp sn cm
 set tranplot = $curplot
@@ -93,28 +95,49 @@ else
 end
 
 * tie the summing nodes and CMFB to their settled values
-* The CMFB tie also carries the node's DC leakage (gmin and junctions, a few pA), which drops volts
-* across 1 TOhm. Its source is stepped by secant until the node sits at its settled value.
+* Each tie also carries its node's DC leakage (gmin, junctions and, on the summing nodes, the
+* off top-plate switches), which drops volts across 1 TOhm. Each source is stepped by secant
+* until its node sits at its settled value.
 let cmset = cm[14980]
-let spset = sp[14980]
-let snset = sn[14980]
+let spgoal = sp[14980]
+let sngoal = sn[14980]
 let tie = cmset
 let tieprev = 0
 let missprev = 0
+let spset = spgoal
+let spprev = 0
+let spmissprev = 0
+let snset = sngoal
+let snprev = 0
+let snmissprev = 0
 delete all
 save all
-repeat 8
+repeat 12
   alter vtsp dc = spset
   alter vtsn dc = snset
   alter vtcm dc = tie
   op
   let opcm = v(cmfb)
-  let opsp = v(sump)
-  let opsn = v(sumn)
+  let opsp = v(topn)
+  let opsn = v(topp)
   set opplot = $curplot
   setplot $tranplot
-  let spset = spset + sp[14980] - {$opplot}.opsp
-  let snset = snset + sn[14980] - {$opplot}.opsn
+  let spmiss = {$opplot}.opsp - spgoal
+  let spstep = -spmiss
+  if abs(spmiss - spmissprev) > 1e-12 and spprev > 0
+    let spstep = -spmiss * (spset - spprev) / (spmiss - spmissprev)
+  end
+  let spprev = spset
+  let spmissprev = spmiss
+  let spset = spset + spstep
+  let snmiss = {$opplot}.opsn - sngoal
+  let snstep = -snmiss
+  if abs(snmiss - snmissprev) > 1e-12 and snprev > 0
+    let snstep = -snmiss * (snset - snprev) / (snmiss - snmissprev)
+  end
+  let snprev = snset
+  let snmissprev = snmiss
+  let snset = snset + snstep
   let miss = {$opplot}.opcm - cmset
   let step = -miss
   if abs(miss - missprev) > 1e-9 and tieprev > 0
@@ -125,22 +148,24 @@ repeat 8
   let tie = tie + step
 end
 set cmmissv = $&miss
+let summiss = abs(spmiss) + abs(snmiss)
+set summissv = $&summiss
 setplot $opplot
 let dop = abs(v(outp) - {$tranplot}.vop[14980])
 let don = abs(v(outn) - {$tranplot}.von[14980])
 set dopv = $&dop
 set donv = $&don
-if $dopv > 0.02 or $donv > 0.02 or abs($cmmissv) > 1e-6
+if $dopv > 0.02 or $donv > 0.02 or abs($cmmissv) > 1e-6 or $summissv > 1e-6
   set okv = 0
 end
-echo "operating point against transient: outp off by $dopv V, outn off by $donv V, CMFB off by $cmmissv V"
+echo "operating point against transient: outp off by $dopv V, outn off by $donv V, CMFB off by $cmmissv V, summing nodes off by $summissv V"
 
 * differential loop by voltage and current injection
 alter vinjp ac = 0.5
 alter vinjn ac = -0.5
 ac dec 40 10k 10g
 set dmplot = $curplot
-let tv = -(v(sump) - v(sumn)) / (v(ainp) - v(ainn))
+let tv = -(v(topn) - v(topp)) / (v(ainp) - v(ainn))
 alter vinjp ac = 0
 alter vinjn ac = 0
 alter iinjp ac = 0.5
