@@ -26,6 +26,7 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/cdac1_array.toml
 	signoff run $(CONFIG)
 
 # the tone at tt on five fixed-seed mismatch samples, outside CI

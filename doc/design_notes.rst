@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note records a design failure met while building mikshape, with its cause and the
-fix. Every figure is from a schematic simulation. Where a note names a bench, the figure
-comes from that bench under signoff sim at the corner named. Where it names none, the
+fix. Every figure is from a schematic simulation unless it names the extracted array.
+Where a note names a bench, the figure comes from that bench under signoff sim at the
+corner named. Where it names none, the
 figure comes from an exploratory ngspice run at tt outside the benches, which was not
 kept.
 
@@ -20,6 +21,22 @@ Offset sigma of 4.24 mV
   A 6/0.3 um input pair missed the 4 mV target. An 8/0.4 um pair gives 3.14 mV over 30
   mismatch samples (comparator_offset, tt, 30 samples).
 
+Hysteresis read from a continuous ramp
+  At 0.4 mV a clock the up and down ramps of comparator_offset sample the input 0.04 mV
+  apart, so a comparator without hysteresis read 0.36 or 0.76 mV. The hysteresis is read
+  from stepped ramps at 0.2 mV a decision on the same levels, free-running and gated as the
+  sequencer gates the clock, and a comparator without hysteresis reads one step, 0.2 mV
+  (comparator_offset, tt). A NAND output latch hung on the latch nodes, tried on a scratch
+  copy, read 11.4 mV.
+
+Noise estimate from a frozen comparator
+  The integration-phase estimate first took the input pair's gm as frozen over the
+  integration time. The transient shows a drain gain of 5.9 against 11.0 for the frozen
+  copy at tt, because the tail is still turning on for much of that time, so the frozen
+  estimate was optimistic by about 1.4 in sigma. The noise bench now shortens the
+  integration time by the ratio of the two gains, and the comparator noise at its input
+  is 1.02 mV at tt and 85 C against 0.75 mV before (noise, tt, 85 C).
+
 Apparent decision memory of 0.6 mV
   Decisions alternated near the threshold in exploratory runs at ngspice's default reltol
   of 1e-3. The effect is numerical and disappears at reltol = 1e-4, which every bench
@@ -27,6 +44,32 @@ Apparent decision memory of 0.6 mV
 
 Capacitor arrays
 ----------------
+
+Gate lines coupled into the summing nodes of the drawn array
+  On the first extracted array amp_settle read 0.340 % at tt against 0.067 % on the
+  schematic. Deleting the 54 couplings between TOPP or TOPN and the switch gate lines from
+  the extracted netlist gave 0.095 %, so the cause was charge that each gate edge put on
+  the summing nodes, up to 0.025 fF a line and unequal between the two sides. Magic couples
+  a met4 edge to met3 within about 8 um and a met3 strip beside a line shields nothing, so
+  the gate lines now run in a band in the middle of the channel, at least 8 um from the top
+  plates, under a VSS met3 sheet. No switching gate line couples to a top plate in the
+  extraction, and amp_settle reads 0.074 %, 0.067 % and 0.086 % (extracted array with the
+  amplifier as it was then, amp_settle, tt, ss_cold, ff_hot).
+
+Array bench read -40 % on the input step at ss_cold
+  The array's own bench first drove the input switches' gates to VDD only, which left them
+  too weak at ss_cold to charge the units in the time given. They are now driven to
+  VDD + 0.9 V, as sample_boost drives them (steps, extracted array). Dot-meas lines also made
+  ngspice run the analysis twice and fail the second time, so the bench measures in its
+  control section.
+
+Aperture delay of 0.62 ns at ss_cold
+  The aperture bench gave 0.198 ns at tt and 0.619 ns at ss_cold. The top-plate switch
+  opens when TOP_D falls to VCM plus a threshold, ahead of its 50 % point, and a minimum
+  inverter drove both sides' switches. Drivers of 2 and 4 times that size bring ss_cold
+  to 0.535 ns (aperture, ss_cold). Five times the size gave 0.521 ns, because the rest is
+  the RC lag of the top plate behind the input, which only wider top-plate switches would
+  cut, at the cost of more capacitance on the summing node.
 
 Tone codes off by up to 14 LSB
   The first conversions run at tt gave codes up to 14 LSB from ideal on the 3fs/8 tone,
@@ -46,6 +89,21 @@ Residue 2.9 % short at ss_cold
 
 Bootstrapped sampling gate
 --------------------------
+
+Devices above the kit's 1.95 V
+  With every terminal pair of every transistor checked, the block put 2.05 V at tt, 2.12 V
+  at ss_cold and 2.13 V at ff_hot across a device (sample_boost). Three causes met:
+  the discharge cascode saw GATE less a falling X, the weak delay node TRKD and the NAND's
+  inner node were kicked beyond the rails by the fast TRK edges, and the bottom plate B was
+  grounded while GATE was still high. The fix, reached over twenty variants of the block
+  run at the three corners: X falls through a weak device with a 10 fF cap while a low-Vt
+  cascode pulls GATE down, TRKD carries a 45 fF cap and is slow on both edges, the NAND
+  became an inverter of TRKD so that B is grounded only after GATE has fallen, and the B
+  pull-down is 6 um wide against its dip at the start of tracking. The worst pair is now
+  1.869, 1.907 and 1.942 V (sample_boost, tt, ss_cold, ff_hot) and 1.948 V at ff, 1.89 V,
+  -40 C (sample_boost, ff_cold_highv crossing). The gate now takes about 1.1 ns instead
+  of 0.2 ns to release the input switches, which still leaves 3.5 ns before the first
+  decision.
 
 Bottom plate dragged to -0.6 V at the start of tracking
   The boost capacitor's bottom plate was released together with TRK while GATE drew its
@@ -79,10 +137,33 @@ Start-up node stuck at 0.66 V
 Output common mode 55 mV high at ss_cold
   At ss and -40 C the mid-rail reset, refresh and share switches were nearly off, so the
   outputs were reset to 0.88 and 1.08 V instead of VCM. Low-Vt, wider switches fix the
-  reset. The common mode still sits 12.3 mV high at ss_cold against the 10 mV bound of the
-  amp_dc check (amp_dc, ss_cold), because the CMFB must move away from VBN by a corner
-  dependent current mismatch that the reset to VBN multiplies by about 2.2. This stays
-  open.
+  reset. The 12 mV that remained is the next note.
+
+Output common mode 12 mV high at ss_cold
+  Resetting CMFB to VBN left a corner-dependent current imbalance, which the reset
+  multiplied by about 2.2 at the outputs (0.9123 V at ss_cold against the 0.89 to 0.91 V
+  row). CMFB and the sense caps' bottom plates now reset to a reference from a half-scale
+  replica of one output branch inside residue_amp, and the output common mode is 0.8997,
+  0.9008 and 0.8989 V (amp_dc, tt, ss_cold, ff_hot, schematic). The fold nodes also kicked
+  VBPC by up to 80 mV through the cascode gates, which moved the common mode by 5 mV at
+  full swing; a 1 pF MIM from VBPC to VDD holds it.
+
+Amplifier offset of 3.9 mV sigma
+  The new offset bench showed about 3.9 mV sigma for the low-Vt 4/0.3 um by 4 input pair
+  against the 1.5 mV that the decision budget leaves. A standard-Vt pair of 32/0.5 um in 8
+  fingers gives 1.24 mV over 30 samples (amp_offset, tt, extracted array), because the
+  standard device needs 2.6 times less area for the same offset. Its capacitance adds
+  about 80 fF to each summing node, so the comparator sees about 0.47 of the input instead
+  of 0.58, and its gate-drain capacitance through the fold nodes cost static gain, which
+  longer cascodes (L = 2 um) and re-centred cascode bias restored. Matched devices are now
+  single instances with nf fingers, because copies made with m share one mismatch draw.
+
+Start-up window over corners
+  One fixed designed current cannot hold within 25 % over the corners, because the core
+  current follows kT/q over the resistor (3.5 to 6.4 uA). The bench takes the designed
+  value as n ln(4) kT/q over R with n = 1.4, R read from a copy of the core's resistor at
+  the corner, and the final currents lie 9 to 13 % above it (bias_startup, schematic, tt,
+  ss_cold, ff_hot).
 
 Gain of 61.8 dB and 11.3 MHz loop bandwidth at ss_cold
   amp_dc reads the gain at the end of a 100 ns amplify, so slow settling at ss_cold cut
@@ -120,8 +201,9 @@ Input-referred noise of 1.00 mV at tt and 85 C
   comparator's part, taken from .noise at the comparator's static evaluation point and
   integrated over 1/(2 t_dec). At that point the StrongARM's latch has pulled both drains
   to 0.03 to 0.09 V, so the input pair sits in deep triode with little gm, which overstates
-  the noise of a comparator that is regenerating. The row stays open until the comparator's
-  noise is estimated in its integration phase.
+  the noise of a comparator that is regenerating. The comparator's part is now estimated
+  in its integration phase (the comparator note above), referred through the stage-2
+  attenuation as well as the gain of 4, and the row is met.
 
   Two bench problems were met on the way. The bare top-plate noise kept growing with the
   upper integration limit, because it picks up the bottom switches' noise far above the

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed. The reviewers had only the
 requirements and the plan, worked concrete cases through it and reported the faults that
-they could show. A second reading of the plan later added two cases (R2-1 and R2-2). Each
+they could show. A second reading of the plan later added two cases (R2-1 and R2-2), and
+a reading of the first whole converter added seven more (R3-1 to R3-7). Each
 row gives the failing case, its severity, the fix now in the design and what covers it.
 The figures in the failing cases are the reviewers' hand calculations on the plan, not
 simulations.
@@ -112,4 +113,62 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - blocks
      - cdac1_array gets its own configuration of kind analog (DRC, LVS, extraction), and
        amp_settle and conversions simulate its extracted netlist, failing when it is missing
-     - Not built yet: the drawn array stands in signoff/pending with this rule
+     - signoff run of signoff/cdac1_array.toml (DRC, LVS, the array_steps row and the
+       planted layout fault) and of signoff/mikshape.toml, whose amp_settle and conversions
+       runs simulate the extraction; with the GDS removed, signoff sim of amp_settle reports
+       the row as not measured
+   * - R3-1
+     - The stage-2 comparator's noise was taken at the latch's balance point with the input
+       pair in triode, and input_noise read 1.00 mV at tt
+     - a met row reads unmet
+     - Integration-phase estimate: drains held near VDD - 0.3 V, white density from .noise,
+       integration time from a transient of the real comparator, shortened by the ratio of
+       the transient's drain gain to the frozen one, plus the drains' reset noise, referred
+       through the stage-2 attenuation and the gain of 4
+     - input_noise at every corner at 85 C in the CI run; the stage-1 comparator's figure
+       (comp1_noise_mv) enters the decision budget in the README
+   * - R3-2
+     - comparator_offset averaged the hysteresis away, so a latch with 9.8 mV of hysteresis
+       passed
+     - a broken comparator passes
+     - The bench prints the hysteresis from stepped ramps, free-running and with the clock
+       gated as the sequencer gates it
+     - comp1_hysteresis (at most 1 mV) at every corner in the CI run; a NAND output latch on
+       a scratch copy read 11.4 mV
+   * - R3-3
+     - bias_startup had no current window and a bias load eight times light
+     - a broken bias passes
+     - The final current must lie within 25 % of its designed value at the corner, and the
+       real residue_amp in reset loads the bias lines
+     - bias_startup at every corner and the planted fault tests/faults/bias_no_startup.patch,
+       caught at every corner in the CI run
+   * - R3-4
+     - 73 fF of parasitics on the summing node, and 0.15 fF around Cf spends the settling
+       margin
+     - costs margin
+     - Decision budget redone from measured figures (README). In the drawn array Cf's units
+       have the input units' neighbours, CFP stays inside the array, no switching gate line
+       couples to a top plate, and TOPP to OUTP is zero in the extraction
+     - amp_settling and the conversions rows on the extracted array at every corner in the CI
+       run; the decision bench at every corner
+   * - R3-5
+     - The blocks and wire loads were written out three times
+     - loads go stale
+     - spice/mikshape_core.sp holds the blocks, their wire loads and the reference
+       decoupling; the top level and the amp_settle, noise, aperture and decision benches
+       instantiate it, and the array's own wire loads are gone now that it is extracted
+     - Every run of those benches in the CI run
+   * - R3-6
+     - The converter samples 0.59 ns ahead of the top-plate switch's gate at ss_cold, which
+       the conversions bench counts as code error and a model taking the same edge would miss
+     - blocks model_agreement at ss_cold
+     - The aperture bench measures the delay at every corner; larger top-plate switch
+       drivers cut it from 0.62 to 0.54 ns at ss_cold. The conversions rows keep the switch
+       edge as their reference
+     - aperture_delay (at most 0.75 ns) at every corner in the CI run. The model's part
+       (model_agreement at ss_cold) is not built yet and stands in signoff/pending
+   * - R3-7
+     - The routed logic leaves the arrays 1.7 ns less to settle than the co-simulation
+     - the conversions rows can pass while the chip gives wrong codes
+     - Not built yet: per-group bounds in the SDC and in the co-simulation
+     - Stands in signoff/pending under the flow rows

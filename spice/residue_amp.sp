@@ -7,8 +7,22 @@
 
 * input pair and tail
 XMTAIL tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.96 pd=480.48 ps=480.48 $ 56 bias units, about 125 uA for the ss loop bandwidth
-XMINP foldn INP tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 16 um2 of standard Vt for 1.2 mV offset sigma; low Vt needs 2.6 times the area
-XMINN foldp INN tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches XMINP
+XMINP foldn ginp tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 16 um2 of standard Vt for 1.2 mV offset sigma; low Vt needs 2.6 times the area
+XMINN foldp ginn tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches XMINP
+
+* input isolation
+* The pair's gates are held at VCM in reset and joined to the summing nodes only in
+* amplify. Otherwise the pair's capacitance loads the summing nodes during the stage-1
+* decisions, and its fold and tail nodes, moved by each DAC step, settle back through it
+* for tens of nanoseconds, so the comparator sees the summing nodes off by up to 36 mV.
+XMJPN ginp ampld INP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 kohm at mid-rail into the pair's 80 fF
+XMJPP ginp amplb INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels the NMOS channel charge in part
+XMJNN ginn ampld INN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMJPN
+XMJNP ginn amplb INN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMJPP
+XMKPN ginp resetd VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMKPP ginp resetb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKNN ginn resetd VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMKNP ginn resetb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS sources
 XMPSN foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=380 l=2 nf=38 ad=110.2 as=110.2 pd=782.04 ps=782.04 $ 38 bias units, long so that the current holds at low Vsd
