@@ -41,13 +41,13 @@ VTOP2 top2 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.15n 0 290n 0 290.15n {vdd})
 VTRK2 trk2 0 dc {vdd} pwl(0 {vdd} 205n {vdd} 205.15n 0 300n 0 300.15n {vdd})
 
 * ties for .op and .noise
-* The sources take the settled values of the transient before .op. 1 TOhm keeps the ties out of
+* The sources take the settled values of the transient before .op. 1 GOhm keeps the ties out of
 * the transient, and they are noiseless because the real nodes have no such path to DC.
-RTGP x1.gbp tiegp 1e12 noisy=0
-RTGN x1.gbn tiegn 1e12 noisy=0
-RTTP x1.topp tietp 1e12 noisy=0
-RTTN x1.topn tietn 1e12 noisy=0
-RTCM x1.cmfb tiecm 1e12 noisy=0
+RTGP x1.gbp tiegp 1e9 noisy=0
+RTGN x1.gbn tiegn 1e9 noisy=0
+RTTP x1.topp tietp 1e9 noisy=0
+RTTN x1.topn tietn 1e9 noisy=0
+RTCM x1.cmfb tiecm 1e9 noisy=0
 VTGP tiegp 0 dc 0
 VTGN tiegn 0 dc 0
 VTTP tietp 0 dc 0.9
@@ -248,7 +248,7 @@ let c_missprev = 0
 let m_missprev = 0
 
 * match the summing-node and CMFB node values first
-* Junction leakage through 1 TOhm drops up to volts, so the ties are stepped by secant.
+* Junction leakage through 1 GOhm still drops millivolts, so the ties are stepped by secant.
 echo "tying the amplify state"
 let k = 0
 repeat 6
@@ -405,7 +405,7 @@ let gn_tr = gn[50]
 
 * bisect the gate ties on the gate voltage
 * The boost capacitor's top plate leaks to VDD through the precharge device, so the tie that holds
-* the gate at its tracking value can be volts above it.
+* the gate at its tracking value sits well above it.
 let gp_lo = gp_tr
 let gn_lo = gn_tr
 let gp_hi = gp_tr + 1e4
