@@ -158,6 +158,17 @@ Amplifier offset of 3.9 mV sigma
   longer cascodes (L = 2 um) and re-centred cascode bias restored. Matched devices are now
   single instances with nf fingers, because copies made with m share one mismatch draw.
 
+Summing nodes off by 121 mV at the first decision
+  The decision bench, which sets the summing nodes at each stage-1 comparator edge against
+  their settled value, read 121 mV at the converter input at tt, and 36 mV near the
+  threshold of the second decision, with the larger input pair (decision, tt). Without the
+  amplifier on the summing nodes the nodes stayed flat between edges. Each DAC step moved
+  the pair's tail and fold nodes, which settled back through the pair's 80 fF for tens of
+  nanoseconds. The pair's gates are now held at VCM in reset and joined to the summing
+  nodes by transmission gates only in amplify. The decision error is 3.1 mV and the
+  comparator sees 0.725 of the input instead of 0.41 (decision, tt), while amp_settle
+  stays at 0.075 % (amp_settle, tt, extracted array).
+
 Start-up window over corners
   One fixed designed current cannot hold within 25 % over the corners, because the core
   current follows kT/q over the resistor (3.5 to 6.4 uA). The bench takes the designed
