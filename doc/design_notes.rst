@@ -217,9 +217,10 @@ Input-referred noise of 1.00 mV at tt and 85 C
   attenuation as well as the gain of 4, and the row is met.
 
   The input isolation of the amplifier added two junctions to each summing node, and their
-  leakage at 85 C through the 1 TOhm ties of the noise bench put the amplify operating
-  point 0.9 V off the transient. The ties are now 1 GOhm, which still leaves the transient
-  alone, and the tied point lies within 0.06 mV of it (noise, tt, 85 C).
+  leakage through the 1 TOhm ties of the noise and amp_loop benches put the amplify
+  operating point 0.5 to 0.9 V off the transient. The ties are now 1 GOhm, which still leaves the transient
+  alone, and the tied point lies within 0.06 mV of it (noise, tt, 85 C) and within 7 mV at
+  the outputs (amp_loop, tt, ss_cold, ff_hot).
 
   Two bench problems were met on the way. The bare top-plate noise kept growing with the
   upper integration limit, because it picks up the bottom switches' noise far above the

@@ -59,10 +59,11 @@ Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
 
 * ties for .op and .ac
-* The sources take the settled values of the transient before .op. 1 TOhm keeps the ties out of the transient.
-Rtsp topn tiesp 1e12
-Rtsn topp tiesn 1e12
-Rtcm cmfb tiecm 1e12
+* The sources take the settled values of the transient before .op. 1 GOhm keeps the ties out of
+* the transient and puts their pole near 500 Hz, far below the loop's band.
+Rtsp topn tiesp 1e9
+Rtsn topp tiesn 1e9
+Rtcm cmfb tiecm 1e9
 Vtsp tiesp 0 dc 0.9
 Vtsn tiesn 0 dc 0.9
 Vtcm tiecm 0 dc 0.9
@@ -96,7 +97,7 @@ end
 
 * tie the summing nodes and CMFB to their settled values
 * Each tie also carries its node's DC leakage (gmin, junctions and, on the summing nodes, the
-* off top-plate switches), which drops volts across 1 TOhm. Each source is stepped by secant
+* off top-plate switches), which drops millivolts across 1 GOhm. Each source is stepped by secant
 * until its node sits at its settled value.
 let cmset = cm[14980]
 let spgoal = sp[14980]
