@@ -30,6 +30,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 # the tone at tt on five fixed-seed mismatch samples, outside CI
+# signoff sim exits non-zero while model_agreement has no figure, so the codes decide here:
+# the grep fails when a sample printed no max_error_lsb.
 conversions-mismatch: all
-	signoff sim $(CONFIG) conversions --corner tt --samples 5 --out build/conversions_mismatch
-	@grep -H "max_error_lsb" build/conversions_mismatch/spec/conversions/tt*/command.log
+	-signoff sim $(CONFIG) conversions --corner tt --samples 5 --out build/conversions_mismatch
+	@for run in tt tt_sample_1 tt_sample_2 tt_sample_3 tt_sample_4 tt_sample_5; do \
+		grep -H "max_error_lsb" build/conversions_mismatch/spec/conversions/$$run/command.log || exit 1; \
+	done
