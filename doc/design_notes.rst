@@ -169,6 +169,18 @@ Summing nodes off by 121 mV at the first decision
   comparator sees 0.725 of the input instead of 0.41 (decision, tt), while amp_settle
   stays at 0.075 % (amp_settle, tt, extracted array).
 
+Amplifier offset of 2.08 mV sigma after the input isolation
+  With the isolation switches in place the amplifier's offset is 2.08 mV sigma over 30
+  samples (amp_offset, tt, CI run) against 1.24 mV before them and the 1.5 mV row. The
+  charge-injection mismatch of the switches is the likely cause and is not yet confirmed.
+  The row stands in signoff/pending, and the decision budget still closes with it.
+
+Decision error of 11.7 mV at ff_hot
+  The decision bench reads 3.1 mV at tt and 1.5 mV at ss_cold but 11.7 mV at ff_hot (CI
+  run), against the 8 mV row. The largest part is at the first decision, about 2 % of
+  inputs of 0.6 V, and it vanishes at that decision's threshold; near their thresholds the
+  second and third decisions read 3.7 and 6.9 mV. The row stands in signoff/pending.
+
 Start-up window over corners
   One fixed designed current cannot hold within 25 % over the corners, because the core
   current follows kT/q over the resistor (3.5 to 6.4 uA). The bench takes the designed
