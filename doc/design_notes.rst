@@ -67,7 +67,7 @@ Aperture delay of 0.62 ns at ss_cold
   The aperture bench gave 0.198 ns at tt and 0.619 ns at ss_cold. The top-plate switch
   opens when TOP_D falls to VCM plus a threshold, ahead of its 50 % point, and a minimum
   inverter drove both sides' switches. Drivers of 2 and 4 times that size bring ss_cold
-  to 0.535 ns (aperture, ss_cold). Five times the size gave 0.521 ns, because the rest is
+  to 0.535 ns (aperture, ss_cold), and to 0.585 ns with the amplifier as released (CI run). Five times the size gave 0.521 ns, because the rest is
   the RC lag of the top plate behind the input, which only wider top-plate switches would
   cut, at the cost of more capacitance on the summing node.
 
