@@ -17,8 +17,9 @@ $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the tone at the typical corner, printing its codes
+# signoff sim exits non-zero while model_agreement has no figure, so the codes decide here.
 tone: all
-	signoff sim $(CONFIG) conversions --corner tt
+	-signoff sim $(CONFIG) conversions --corner tt
 	@grep "sample at" build/signoff/mikshape.sim.conversions/spec/conversions/tt/command.log
 
 test: all
