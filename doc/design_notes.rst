@@ -171,9 +171,10 @@ Summing nodes off by 121 mV at the first decision
 
 Amplifier offset of 2.08 mV sigma after the input isolation
   With the isolation switches in place the amplifier's offset is 2.08 mV sigma over 30
-  samples (amp_offset, tt, CI run) against 1.24 mV before them and the 1.5 mV row. The
-  charge-injection mismatch of the switches is the likely cause and is not yet confirmed.
-  The row stands in signoff/pending, and the decision budget still closes with it.
+  samples (amp_offset, tt, CI run) against the 1.5 mV row. The same 30 samples with the
+  switches taken out of a scratch copy give 1.24 mV (amp_offset, tt, signoff sim), so the
+  switches' charge-injection mismatch is the cause. The row stands in signoff/pending, and
+  the decision budget still closes with it.
 
 Decision error of 11.7 mV at ff_hot
   The decision bench reads 3.1 mV at tt and 1.5 mV at ss_cold but 11.7 mV at ff_hot (CI
