@@ -71,6 +71,13 @@ Aperture delay of 0.62 ns at ss_cold
   the RC lag of the top plate behind the input, which only wider top-plate switches would
   cut, at the cost of more capacitance on the summing node.
 
+Aperture bench stopped at ff, 1.71 V, 85 C
+  The aperture bench stopped with a time step too small at 200 ns, where TOP1 and TRK1 rise
+  together, at ff, 1.71 V and 85 C with res and cap low and with them high (make crossings).
+  The two control sources were ideal, with nothing between them and the drivers' gates. They
+  now drive through 50 ohm, which leaves the edges at the drivers' inputs as they were, and
+  the case gives 0.109 ns (aperture, ff, 1.71 V, 85 C, res and cap low).
+
 Tone codes off by up to 14 LSB
   The first conversions run at tt gave codes up to 14 LSB from ideal on the 3fs/8 tone,
   largest where the tone is steepest, while amp_settle with DC inputs showed a residue
@@ -171,16 +178,59 @@ Summing nodes off by 121 mV at the first decision
 
 Amplifier offset of 2.08 mV sigma after the input isolation
   With the isolation switches in place the amplifier's offset is 2.08 mV sigma over 30
-  samples (amp_offset, tt, CI run) against the 1.5 mV row. The same 30 samples with the
-  switches taken out of a scratch copy give 1.24 mV (amp_offset, tt, signoff sim), so the
-  switches' charge-injection mismatch is the cause. The row stands in signoff/pending, and
-  the decision budget still closes with it.
+  samples (amp_offset, tt, CI run of 8a8d8e3) against the 1.5 mV row. The same 30 samples
+  with the switches taken out of a scratch copy gave 1.24 mV, which first pointed at the
+  switches' charge injection. A 20 mV source in series with the gate of one input device
+  moves the offset by 31.3 mV, though, and the same source at the larger isolation PMOS by
+  0.46 mV (exploratory runs of the amp_offset deck, tt). The gates are reset to VCM, which
+  holds the pair off balance by its own offset. In amplify the loop balances it, and the
+  pair's gate charge, Cgs times the offset, moves onto the summing nodes, so the offset
+  grows by a factor of 1.56. Three fixes were tried, and none is kept, so the row stands in
+  signoff/pending with 2.08 mV.
+
+  1. NMOS-only isolation and reset switches of 0.42/0.15 um gave 1.89 mV (amp_offset, tt,
+     30 samples), because the switches were not the cause.
+  2. Each gate tied to the opposite output in reset, with the output reset switches
+     removed, balanced the pair before amplify (20.6 mV for the 20 mV source, 1.56 mV
+     over 30 samples at tt). That reset loop oscillated at about 60 MHz at ss_cold
+     (amp_dc, ss_cold), because its switches, near threshold at mid-rail, put a pole below
+     the loop's crossover, and the outputs' common mode in reset was left to the tail's
+     output conductance.
+  3. Gates left floating in reset keep the charge of the last amplify, where the loop had
+     balanced the pair (18.9 mV for the 20 mV source, 1.30 mV over 30 samples at tt). They
+     also keep a trace of the last residue, and amp_settle read 0.62 % at ss_cold against
+     0.061 % (amp_settle, ss_cold), with each residue off by about 0.5 % of the one before.
+     A 10 fF cross-coupled neutralising capacitor on each gate did not change that
+     (0.66 %), so the trace is not the input pair's gate-drain charge.
+
+  Steering the tail current past the pair in reset, so that the pair is off when its
+  gates are set, gave 25.1 mV for the 20 mV source in an exploratory run and was not
+  taken further. A balanced reset needs the outputs' common mode held apart from their
+  difference in reset, which the present switched-capacitor CMFB does not give.
 
 Decision error of 11.7 mV at ff_hot
-  The decision bench reads 3.1 mV at tt and 1.5 mV at ss_cold but 11.7 mV at ff_hot (CI
-  run), against the 8 mV row. The largest part is at the first decision, about 2 % of
-  inputs of 0.6 V, and it vanishes at that decision's threshold; near their thresholds the
-  second and third decisions read 3.7 and 6.9 mV. The row stands in signoff/pending.
+  The decision bench read 3.1 mV at tt and 1.5 mV at ss_cold but 11.7 mV at ff_hot (CI run
+  of 8a8d8e3), against the 8 mV row, most of it at the first decision with inputs of 0.6 V.
+  A run with the summing nodes read every few nanoseconds showed them within 1.1 mV of
+  their settled value until the comparator's clock began to rise, and 7.3 mV closer to zero
+  at its 50 % point 75 ps later (decision, ff_hot). The comparator's input capacitance
+  changes as its clock rises and pulls the two nodes toward each other by 1.7 % of their
+  difference. That kick cannot change the sign that the comparator sees, so it is no decision
+  error, and it is gone once the comparator resets. The bench now reads the nodes 100 ps
+  before the 50 % point, where the 150 ps edge has not begun, prints the kick apart, and
+  keeps in the later decisions whatever a kick leaves behind. It reads 2.71 mV at ff_hot
+  (decision, ff_hot).
+
+Gain of 65.6 dB at ff, 1.71 V, 85 C with res and cap low
+  amp_dc read 65.56 dB there against 66 dB (make crossings), and 70.26 dB with res and cap
+  high. With res low the bias core carries more current and the overdrives rise, and at
+  85 C the cascode bias diode gained overdrive faster than the cascodes, so above 1.2 V out
+  the output PMOS cascodes went into triode at 1.71 V. The diode grew from 1 to 1.6 um,
+  which raises VBPC and leaves the PMOS sources 0.23 V at tt and 0.28 V at 85 C and 1.71 V,
+  and the output cascodes grew from 70/2 to 80/1.5 um, so that their lower Vsg keeps the
+  fold nodes from rising into the sources' headroom. The crossing reads 73.3 dB, and the
+  signoff corners 80.0, 76.3 and 80.1 dB (amp_dc), with amp_settle at 0.060 % at ss_cold
+  (amp_settle, ss_cold).
 
 Start-up window over corners
   One fixed designed current cannot hold within 25 % over the corners, because the core
@@ -194,6 +244,16 @@ Gain of 61.8 dB and 11.3 MHz loop bandwidth at ss_cold
   the reading, and the loop's unity-gain frequency was 11.3 MHz against 12.8 MHz. The tail
   was raised from 41.5 to 55.5 units and the PMOS sources were lengthened to 2 um, which
   gives 75.4 dB and 13.5 MHz at ss_cold (amp_dc and amp_loop).
+
+Loop bandwidth check failing at ss, 1.71 V, -40 C
+  amp_loop prints its margins only if the step's settling agrees with the loop analysis.
+  It set the time constant of the step against the unity-gain frequency, and the two lay
+  27 to 31 % apart at every corner (make crossings), so the case with res and cap low at ss,
+  1.71 V and -40 C gave no figure. With about 78 degrees of margin a two-pole loop settles
+  on a real closed-loop pole about 1.5 times its unity-gain frequency. The bench now sets
+  the step against the slower closed-loop pole from the measured unity-gain frequency and
+  margin, and that case gives 74.8 degrees and 21.8 MHz from the step against 27.6 MHz
+  predicted (amp_loop, crossing corner).
 
 No operating point for the loop analysis
   With the CMFB node reachable only inside the amplifier, a bench tie created a new node

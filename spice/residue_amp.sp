@@ -29,8 +29,8 @@ XMPSN foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=380 l=2 nf=38 ad=110.2 as=110.
 XMPSP foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=380 l=2 nf=38 ad=110.2 as=110.2 pd=782.04 ps=782.04 $ matches XMPSN
 
 * PMOS cascodes
-XMPCN OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 w=70 l=2 nf=14 ad=20.3 as=20.3 pd=148.12 ps=148.12 $ wide for swing, long for gain
-XMPCP OUTP VBPC foldp VDD sky130_fd_pr__pfet_01v8 w=70 l=2 nf=14 ad=20.3 as=20.3 pd=148.12 ps=148.12 $ matches XMPCN
+XMPCN OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 w=80 l=1.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ low Vsg to leave the sources their headroom under the high VBPC, 1.5 um for gain with little load on the fold node
+XMPCP OUTP VBPC foldp VDD sky130_fd_pr__pfet_01v8 w=80 l=1.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ matches XMPCN
 
 * PMOS cascode gate decoupling
 * The fold nodes swing far whenever the inputs carry a residue, in reset too, and kick VBPC
@@ -54,7 +54,7 @@ XMNSP srcp CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92
 XMRT rtail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12
 XMRI rfold VCM rtail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMRPS rfold VBP VDD VDD sky130_fd_pr__pfet_01v8 w=190 l=2 nf=19 ad=55.1 as=55.1 pd=391.02 ps=391.02
-XMRPC cmref VBPC rfold VDD sky130_fd_pr__pfet_01v8 w=35 l=2 nf=7 ad=10.15 as=10.15 pd=74.06 ps=74.06
+XMRPC cmref VBPC rfold VDD sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMRNC cmref VBNC rsrc VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMRNS rsrc cmref VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
 

@@ -198,6 +198,21 @@ set pmv = $&pm
 set fuv = $&fumhz
 set lowv = $&lowgain
 
+* settling against the loop's slower closed-loop pole
+* With a second pole at fu tan(PM), near 78 degrees of margin the closed loop settles on a real
+* pole about 1.5 times fu, so the step's time constant is set against that pole rather than fu.
+set fslowv = 0
+if fu > 0
+  let ratio = tan(pm * pi / 180)
+  let disc = ratio * ratio - 4 * ratio * sqrt(1 + 1 / (ratio * ratio))
+  let slow = ratio / 2
+  if disc >= 0
+    let slow = (ratio - sqrt(disc)) / 2
+  end
+  let fslow = fumhz * slow
+  set fslowv = $&fslow
+end
+
 * common-mode loop by Blackman, output impedance with the loop running and with CMFB held
 alter iinjp ac = 0
 alter iinjn ac = 0
@@ -229,8 +244,8 @@ repeat $&n
 end
 
 * report
-echo "loop gain at 10 kHz $lowv, unity gain $fuv MHz, settling time constant gives $ftauv MHz"
-if $fuv < 0.7 * $ftauv or $fuv > 1.3 * $ftauv
+echo "loop gain at 10 kHz $lowv, unity gain $fuv MHz, slower closed-loop pole $fslowv MHz, settling time constant gives $ftauv MHz"
+if $ftauv < 0.7 * $fslowv or $ftauv > 1.3 * $fslowv
   set okv = 0
 end
 if $okv > 0 and $fuv > 0

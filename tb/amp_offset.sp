@@ -11,10 +11,14 @@ RVCM vcm_src vcm 2
 
 * bias and amplifier, inputs crossed as in the converter
 XBIAS vdd 0 vbp vbpc vbnc vbn bias_gen
-XAMP vdd 0 topn topp outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
+XAMP vdd 0 ainp ainn outp outn vcm vbp vbpc vbnc vbn amp cmfb residue_amp
+
+* known input offset, 0 in the first two cycles and 4 mV in the third
+VOSP ainp topn pwl(0 0 450n 0 450.2n 2m)
+VOSN ainn topp pwl(0 0 450n 0 450.2n -2m)
 
 * first-stage array with its drivers, sampling gates held off and TRK low
-XD1 vdd 0 0 top amp up0 0 0 0 0 0 0 0 0 0 0 0 0 0
+XD1 vdd 0 0 top amp 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + trk_b trk_d top_b top_d amp_b amp_d
 + ub0 ub1 ub2 ub3 ub4 ub5 ub6 ud0 ud1 ud2 ud3 ud4 ud5 ud6
 + db0 db1 db2 db3 db4 db5 db6 dd0 dd1 dd2 dd3 dd4 dd5 dd6
@@ -40,29 +44,26 @@ VAMP amp 0 pulse(0 {vdd} 100n 0.2n 0.2n 99.8n 200n)
 * top plates released 15 ns before amplify and closed 2 ns after it ends
 VTOP top 0 pulse({vdd} 0 85n 0.2n 0.2n 117n 200n)
 
-* zero residue in the first two cycles, one unit pair to the references in the third
-VUP0 up0 0 pwl(0 0 490n 0 490.2n {vdd} 605n {vdd} 605.2n 0)
-
 .control
 set num_threads=1
-save v(outp) v(outn) v(topp) v(topn)
+save v(outp) v(outn)
 tran 0.1n 600n
 
 * output at zero residue, after a first cycle that warms the CMFB
 let vout = v(outp) - v(outn)
-let vsum = v(topn) - v(topp)
-linearize vout vsum
+linearize vout
 let zero = vout[3900]
 let step = vout[5900]
 
-* noise gain 1/beta from the same unit step, seen on the open summing node in reset and at
-* the output in amplify
-let jump = vsum[4990] - vsum[4890]
+* noise gain from the known offset in the third cycle
+* The offset source sits between each summing node and the amplifier's input pin, outside the
+* isolation switches, so the gain it sees carries every capacitance on the summing nodes in
+* amplify, the input pair's included.
 let ok = 1
-if abs(jump) < 1e-3 or abs(zero) > 0.5 or abs(step) > 1
+if abs(zero) > 0.5 or abs(step) > 1
   let ok = 0
 else
-  let gain = (step - zero) / jump
+  let gain = abs(step - zero) / 4e-3
   if gain < 3 or gain > 20
     let ok = 0
   end

@@ -33,8 +33,10 @@ RINN vinn_src vinn 100
 
 * sequencing, one sample every 200 ns with 150 ps edges
 * TOP1 falls at 50 ns, the ramps cross zero there, and TRK1 follows 5 ns later.
-VTOP1 top1 0 pulse(0 {vdd} 0 150p 150p 49.85n 200n)
-VTRK1 trk1 0 pulse(0 {vdd} 0 150p 150p 54.85n 200n)
+VTOP1 top1_src 0 pulse(0 {vdd} 0 150p 150p 49.85n 200n)
+VTRK1 trk1_src 0 pulse(0 {vdd} 0 150p 150p 54.85n 200n)
+RTOP1 top1_src top1 50
+RTRK1 trk1_src trk1 50
 
 .save v(vinp) v(vinn) v(x1.topp) v(x1.topn) v(x1.top1_d) v(vdd)
 .control

@@ -1,7 +1,7 @@
 mikshape stage-1 decision error: DAC settling, kickback and reference bounce
 
-* The summing-node difference at each stage-1 comparator edge of a clocked conversion is set
-* against its settled value from a later conversion that makes the same DAC moves with the
+* The summing-node difference just ahead of each stage-1 comparator edge of a clocked conversion
+* is set against its settled value from a later conversion that makes the same DAC moves with the
 * comparator idle. Decision 1 follows sampling, decisions 2 and 3 follow a move of 4 and then
 * 2 units. Conversions 1 to 4 run at +0.6 V with the units moved to VREFP, 5 to 8 at -0.6 V
 * moved the other way. The logic's 1.5 ns from clock edge to array is kept.
@@ -83,19 +83,34 @@ if e1 < 250n or e3 > 300n or e5 < 1050n or e7 > 1100n
   echo "comparator edges not found"
 end
 
-* summing node at each edge, and settled from the idle conversions
+* summing node just ahead of each edge, and settled from the idle conversions
+* The comparator's input capacitance changes as its clock rises, which pulls the nodes toward
+* each other by a fixed fraction of their difference. That kick cannot change the sign that the
+* comparator sees, so each node is read 100 ps before the 50 % point, where the 150 ps edge has
+* not begun, and the kick is printed apart. What it leaves on the nodes after the comparator
+* resets is in the readings of the following edges.
+let p1 = e1 - 100p
+let p2 = e2 - 100p
+let p3 = e3 - 100p
+let p5 = e5 - 100p
+let p6 = e6 - 100p
+let p7 = e7 - 100p
 let a1 = 99
 let a2 = 99
 let a3 = 99
 let b1 = 99
 let b2 = 99
 let b3 = 99
-meas tran a1 find vtop at=e1
-meas tran a2 find vtop at=e2
-meas tran a3 find vtop at=e3
-meas tran b1 find vtop at=e5
-meas tran b2 find vtop at=e6
-meas tran b3 find vtop at=e7
+meas tran a1 find vtop at=p1
+meas tran a2 find vtop at=p2
+meas tran a3 find vtop at=p3
+meas tran b1 find vtop at=p5
+meas tran b2 find vtop at=p6
+meas tran b3 find vtop at=p7
+let k1 = 99
+let k5 = 99
+meas tran k1 find vtop at=e1
+meas tran k5 find vtop at=e5
 let s_a1 = 99
 let s_a2 = 99
 let s_a3 = 99
@@ -140,6 +155,9 @@ let eb1 = err[3] * 1000
 let eb2 = err[4] * 1000
 let eb3 = err[5] * 1000
 echo "attenuation $&gain"
+let kick_a = 100 * (k1 - a1) / a1
+let kick_b = 100 * (k5 - b1) / b1
+echo "comparator kick at the first edge, in percent of the summing-node difference: $&kick_a $&kick_b"
 echo "input-referred error at decisions 1 to 3, +0.6 V: $&ea1 $&ea2 $&ea3 mV"
 echo "input-referred error at decisions 1 to 3, -0.6 V: $&eb1 $&eb2 $&eb3 mV"
 

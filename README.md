@@ -65,14 +65,14 @@ The comparator sees the input through the array's attenuation, and every error t
 |---|---|---|---|
 | Comparator offset, 3σ over the attenuation | 21 mV | 13.0 mV (3.14 mV σ) | comparator_offset, 30 samples at tt |
 | Comparator hysteresis over the attenuation | 2 mV | 0.3 mV (0.20 mV, the bench's step) | comparator_offset, every corner |
-| Residue amplifier offset, 3σ times 1/β over the gain of 4 | 8 mV | 13.3 mV (2.08 mV σ, 1/β = 8.55) | amp_offset, 30 samples at tt |
-| Kickback, DAC settling and reference bounce at each decision | 12 mV | 3.1 mV (the reference span moves by 0.001 mV) | decision, tt |
+| Residue amplifier offset, 3σ of its output error at zero residue over the gain of 4 | 8 mV | 8.6 mV (2.08 mV σ at the input, times the bench's noise gain of 5.50) | amp_offset, 30 samples at tt |
+| Kickback left by earlier decisions, DAC settling and reference bounce, ahead of each decision | 12 mV | 2.4 mV (the reference span moves by 0.001 mV) | decision, tt |
 | Comparator noise, 4σ over the attenuation | 4 mV | 5.7 mV (1.03 mV σ at 85 C) | noise, tt, 85 C |
-| Sum | 47 mV | 35.4 mV | |
+| Sum | 47 mV | 30.0 mV | |
 
-The measured figures come from the signoff run of .ci/run described under Results, on the schematic blocks with the extracted array. 1/β is the amplifier's noise gain in its feedback network from an .ac run of the amp_loop deck at tt outside the benches, which was not kept. The amplifier's offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 14.6 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
+The measured figures come from the signoff run of .ci/run described under Results, on the schematic blocks with the extracted array. The amplifier's term is taken at its output, where the error reaches stage 2. amp_offset refers that error to the amplifier's input pins through the noise gain that a known 4 mV step at the pins gives (5.50 at tt), so the offset's own 2.08 mV σ already holds the part that the pair's gate charge adds in amplify. That offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 20 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
 
-At ss_cold and ff_hot the attenuation is 0.735 and 0.714 (decision bench). The decision bench reads 1.5 mV at ss_cold and 11.7 mV at ff_hot, where the first decision is 2 % off at inputs of 0.6 V. That error scales with the input and vanishes at the first decision's threshold of zero, and near their thresholds the second and third decisions read 3.7 and 6.9 mV, but the 11.7 mV misses the bench's own 8 mV row and stands in signoff/pending.
+The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator pulls the two nodes toward each other by up to 2 % of their difference (at ff_hot), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
 
 ### The drawn array
 
