@@ -1,16 +1,17 @@
 Corner and mismatch runs
 ========================
 
-Two runs are too long for CI and were made once with the make targets below on the design
-of this release. Every figure comes from the schematic blocks with the extracted first-stage
-array, as signoff/mikshape.toml simulates them.
+Two runs are too long for CI and were made with the make targets below. Every figure comes
+from the schematic blocks with the extracted first-stage array, as signoff/mikshape.toml
+simulates them.
 
 Tone on mismatch samples
 ------------------------
 
 ``make conversions-mismatch`` converts the -1 dBFS tone at 3fs/8 at tt, on the nominal
 devices and on five fixed-seed mismatch samples (signoff sim of the conversions bench with
-``--samples 5``). The table gives each run's largest code error over its 8 codes against the
+``--samples 5``). It was run on commit 8a8d8e3 and not again after the residue amplifier's
+output cascodes and their bias changed (commit d32ea80). The table gives each run's largest code error over its 8 codes against the
 ideal code at the top-plate switch edge.
 
 .. list-table::
@@ -50,9 +51,8 @@ Crossing corners
 specification's ranges, defined in crossings/mikshape_crossings.toml and
 crossings/cdac1_array_crossings.toml: ss at 1.71 V and -40 C with res and cap low, ff at
 1.71 V and 85 C with res and cap low and with them high, ss at 1.71 V and 85 C, ff at
-1.89 V and -40 C, and tt with res and cap high and with them low. The amp_loop runs were
-made again after its tie resistors changed from 1 TOhm to 1 GOhm (design notes), and the
-table gives that second run.
+1.89 V and -40 C, and tt with res and cap high and with them low. The table gives the run
+on commit d32ea80, on a clean clone, beside the CI run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -98,53 +98,53 @@ table gives that second run.
      - 0.57314
      - 0.53387
    * - amp_dc.gain_min_db
-     - 81.894
-     - 65.557
-     - 70.257
-     - 67.916
-     - 81.379
-     - 77.466
-     - 81.502
+     - 81.384
+     - 73.312
+     - 71.032
+     - 74.655
+     - 79.273
+     - 75.037
+     - 81.571
    * - amp_dc.output_cm_v
-     - 0.90133
+     - 0.9013
      - 0.902
-     - 0.9012
-     - 0.90074
-     - 0.9009
-     - 0.90057
-     - 0.90133
+     - 0.90119
+     - 0.90075
+     - 0.90088
+     - 0.90055
+     - 0.90131
    * - amp_loop.phase_margin_deg
-     - none
-     - 77.924
-     - 79.19
-     - 77.201
-     - 78.738
-     - 78.726
-     - 77.438
+     - 77.024
+     - 80.219
+     - 81.088
+     - 79.397
+     - 80.599
+     - 80.602
+     - 79.737
    * - amp_loop.cm_phase_margin_deg
-     - none
-     - 76.054
-     - 75.907
-     - 74.906
-     - 76.304
-     - 75.772
-     - 75.869
+     - 73.31
+     - 76.231
+     - 76.011
+     - 75.099
+     - 76.444
+     - 75.884
+     - 76.107
    * - amp_loop.unity_gain_mhz
-     - none
-     - 14.301
-     - 10.337
-     - 12.282
-     - 12.359
-     - 10.633
-     - 14.774
+     - 14.973
+     - 14.406
+     - 10.356
+     - 12.333
+     - 12.356
+     - 10.628
+     - 14.841
    * - amp_settle.settling_error_pct
-     - 0.087798
-     - 0.24472
-     - 0.067151
-     - 0.13157
-     - 0.069819
-     - 0.063127
-     - 0.086735
+     - 0.086913
+     - 0.095684
+     - 0.06373
+     - 0.077747
+     - 0.075901
+     - 0.061817
+     - 0.087294
    * - bias_startup.startup_us
      - 0.102
      - 0.038
@@ -154,13 +154,13 @@ table gives that second run.
      - 0.032
      - 0.034
    * - aperture.aperture_ns
-     - 0.43095
-     - none
-     - none
-     - 0.2993
-     - 0.09095
-     - 0.18465
-     - 0.1466
+     - 0.43215
+     - 0.1094
+     - 0.16695
+     - 0.29925
+     - 0.09125
+     - 0.18485
+     - 0.1468
    * - steps.worst_dev_pct
      - 0.058979
      - 0.058977
@@ -170,20 +170,8 @@ table gives that second run.
      - 0.042117
      - 0.058978
 
-A cell that reads none printed no figure there. Three of the crossings miss, and each
-stands in signoff/pending:
-
-- amp_dc_gain reads 65.56 dB at ff, 1.71 V, 85 C with res and cap low, against 66 dB. The
-  gain falls at the ends of the +-0.7 V swing, where the output cascodes run out of
-  headroom at the low supply and high temperature. The other hot corners at 1.71 V give
-  67.9 and 70.3 dB.
-- amp_loop prints no figure at ss, 1.71 V, -40 C with res and cap low, because its own check
-  wants the loop's unity-gain frequency (14.97 MHz there) within 30 % of the one that the
-  step's settling gives (21.79 MHz), and it lies 31 % below. The same two methods differ by
-  27 to 29 % at the three signoff corners, which is not explained yet. The phase margins are
-  not in doubt at the corners where the bench prints them.
-- aperture stops with a time step too small at 200 ns, where TOP1 and TRK1 rise together,
-  at ff, 1.71 V, 85 C, with res and cap low and with them high, so it gives no figure there.
-
-Every other figure meets its row, sample_boost_stress included (1.948 V against 1.95 V at
-ff, 1.89 V, -40 C, the narrowest margin).
+Every figure meets its row, sample_boost_stress included (1.948 V against 1.95 V at ff,
+1.89 V, -40 C, the narrowest margin). The earlier run of this target missed three cases,
+which the design notes describe: amp_dc_gain read 65.56 dB at ff, 1.71 V, 85 C with res
+and cap low, amp_loop gave no figure at ss, 1.71 V, -40 C with res and cap low, and
+aperture stopped with a time step too small at ff, 1.71 V, 85 C.

@@ -186,7 +186,8 @@ Amplifier offset of 2.08 mV sigma after the input isolation
   holds the pair off balance by its own offset. In amplify the loop balances it, and the
   pair's gate charge, Cgs times the offset, moves onto the summing nodes, so the offset
   grows by a factor of 1.56. Three fixes were tried, and none is kept, so the row stands in
-  signoff/pending with 2.08 mV.
+  signoff/pending with 2.06 mV (amp_offset, tt, CI run of d32ea80, with the cascodes of the
+  gain note below).
 
   1. NMOS-only isolation and reset switches of 0.42/0.15 um gave 1.89 mV (amp_offset, tt,
      30 samples), because the switches were not the cause.
@@ -218,19 +219,22 @@ Decision error of 11.7 mV at ff_hot
   difference. That kick cannot change the sign that the comparator sees, so it is no decision
   error, and it is gone once the comparator resets. The bench now reads the nodes 100 ps
   before the 50 % point, where the 150 ps edge has not begun, prints the kick apart, and
-  keeps in the later decisions whatever a kick leaves behind. It reads 2.71 mV at ff_hot
-  (decision, ff_hot).
+  keeps in the later decisions whatever a kick leaves behind. It reads 2.41, 2.12 and
+  2.71 mV at tt, ss_cold and ff_hot (decision, CI run of d32ea80).
 
 Gain of 65.6 dB at ff, 1.71 V, 85 C with res and cap low
   amp_dc read 65.56 dB there against 66 dB (make crossings), and 70.26 dB with res and cap
-  high. With res low the bias core carries more current and the overdrives rise, and at
-  85 C the cascode bias diode gained overdrive faster than the cascodes, so above 1.2 V out
-  the output PMOS cascodes went into triode at 1.71 V. The diode grew from 1 to 1.6 um,
-  which raises VBPC and leaves the PMOS sources 0.23 V at tt and 0.28 V at 85 C and 1.71 V,
-  and the output cascodes grew from 70/2 to 80/1.5 um, so that their lower Vsg keeps the
-  fold nodes from rising into the sources' headroom. The crossing reads 73.3 dB, and the
-  signoff corners 80.0, 76.3 and 80.1 dB (amp_dc), with amp_settle at 0.060 % at ss_cold
-  (amp_settle, ss_cold).
+  high. At the top of the swing (1.25 V out) the output PMOS cascode had 0.155 V across it
+  against a saturation voltage of 0.193 V, while the PMOS source under it had 0.32 V
+  against 0.144 V (an exploratory copy of the amp_dc deck at that corner). The 1 um
+  cascode bias diode gains overdrive faster with temperature than the cascodes, so the
+  fold nodes fall by 0.13 V from -40 to 85 C and the hot corners give the sources headroom
+  that the cascodes lack. The diode is now 1.6 um wide, which leaves the sources 0.23 V at
+  tt and 0.28 V at 85 C and 1.71 V, and the output cascodes are 80/1.5 um instead of 70/2 um
+  so that their lower Vsg fits under the higher VBPC. The crossing reads 73.3 dB and ss at
+  1.71 V and 85 C 74.7 dB (amp_dc, crossings). The loop is slightly more damped, and amp_dc
+  at ss_cold, which still moves by 40 uV at its sample point, reads 76.3 dB against 79.1 dB,
+  with amp_settle at 0.060 % at ss_cold (amp_dc and amp_settle, signoff sim).
 
 Start-up window over corners
   One fixed designed current cannot hold within 25 % over the corners, because the core

@@ -164,7 +164,7 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - blocks model_agreement at ss_cold
      - The aperture bench measures the delay at every corner; larger top-plate switch
        drivers cut it from 0.62 to 0.54 ns at ss_cold (aperture, signoff sim, before the
-       amplifier's input isolation); the CI run gives 0.585 ns. The conversions rows keep
+       amplifier's input isolation); the CI run of d32ea80 gives 0.587 ns. The conversions rows keep
        the switch edge as their reference
      - aperture_delay (at most 0.75 ns) at every corner in the CI run. The model's part
        (model_agreement at ss_cold) is not built yet and stands in signoff/pending

@@ -65,14 +65,14 @@ The comparator sees the input through the array's attenuation, and every error t
 |---|---|---|---|
 | Comparator offset, 3σ over the attenuation | 21 mV | 13.0 mV (3.14 mV σ) | comparator_offset, 30 samples at tt |
 | Comparator hysteresis over the attenuation | 2 mV | 0.3 mV (0.20 mV, the bench's step) | comparator_offset, every corner |
-| Residue amplifier offset, 3σ of its output error at zero residue over the gain of 4 | 8 mV | 8.6 mV (2.08 mV σ at the input, times the bench's noise gain of 5.50) | amp_offset, 30 samples at tt |
+| Residue amplifier offset, 3σ of its output error at zero residue over the gain of 4 | 8 mV | 8.5 mV (2.06 mV σ at the input, times the bench's noise gain of 5.50) | amp_offset, 30 samples at tt |
 | Kickback left by earlier decisions, DAC settling and reference bounce, ahead of each decision | 12 mV | 2.4 mV (the reference span moves by 0.001 mV) | decision, tt |
 | Comparator noise, 4σ over the attenuation | 4 mV | 5.7 mV (1.03 mV σ at 85 C) | noise, tt, 85 C |
-| Sum | 47 mV | 30.0 mV | |
+| Sum | 47 mV | 29.9 mV | |
 
-The measured figures come from the signoff run of .ci/run described under Results, on the schematic blocks with the extracted array. The amplifier's term is taken at its output, where the error reaches stage 2. amp_offset refers that error to the amplifier's input pins through the noise gain that a known 4 mV step at the pins gives (5.50 at tt), so the offset's own 2.08 mV σ already holds the part that the pair's gate charge adds in amplify. That offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 20 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
+The measured figures come from the signoff run of .ci/run described under Results, on the schematic blocks with the extracted array. The amplifier's term is taken at its output, where the error reaches stage 2. amp_offset refers that error to the amplifier's input pins through the noise gain that a known 4 mV step at the pins gives (5.50 at tt), so the offset's own 2.06 mV σ already holds the part that the pair's gate charge adds in amplify. That offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 20 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
 
-The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator pulls the two nodes toward each other by up to 2 % of their difference (at ff_hot), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
+The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator pulls the two nodes toward each other by up to 1.8 % of their difference (at ff_hot), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
 
 ### The drawn array
 
@@ -82,19 +82,19 @@ layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The 
 
 ## Results
 
-Every figure in the table comes from the signoff run of .ci/run on a clean clone of commit 8a8d8e3, with an empty HOME and shared/ beside it, on 8 cores. That commit holds the design as released here, and the later commits change only the documentation and signoff/pending. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The noise bench runs at 85 C at every corner.
+Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit d32ea80, with an empty HOME and shared/ beside it, on 8 cores. That commit holds the design as released here, and the later commit changes only the documentation. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The noise bench runs at 85 C at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| amp_dc_gain | at least 66 dB | 81.32 | 79.13 | 80.10 | dB |
-| amp_phase_margin | at least 60 deg | 78.08 | 76.84 | 78.16 | deg |
-| amp_cm_phase_margin | at least 60 deg | 75.80 | 73.58 | 76.44 | deg |
-| amp_settling | at most 0.5 % | 0.0747 | 0.0612 | 0.0845 | % |
+| amp_dc_gain | at least 66 dB | 79.99 | 76.26 | 80.08 | dB |
+| amp_phase_margin | at least 60 deg | 80.15 | 78.61 | 80.50 | deg |
+| amp_cm_phase_margin | at least 60 deg | 75.95 | 73.71 | 76.65 | deg |
+| amp_settling | at most 0.5 % | 0.0741 | 0.0602 | 0.0848 | % |
 | comp1_offset_sigma | at most 8 mV | 3.141 (sigma of 30 samples) | | | mV |
-| conversions_typical | at most 3 LSB | 1.000 |  |  | LSB |
-| conversions_corners | at most 5 LSB | 1.000 | 3.000 | 1.000 | LSB |
-| power | at most 4.5 mW | 0.475 |  |  | mW |
-| input_noise | at most 0.6 mV | 0.427 | 0.404 | 0.455 | mV |
+| conversions_typical | at most 3 LSB | 1 |  |  | LSB |
+| conversions_corners | at most 5 LSB | 1 | 3 | 1 | LSB |
+| power | at most 4.5 mW | 0.474 |  |  | mW |
+| input_noise | at most 0.6 mV | 0.425 | 0.402 | 0.454 | mV |
 | bias_startup | at most 5 us | 0.032 | 0.1 | 0 | us |
 | model_agreement, model_sndr_typical, model_sndr_corners, model_sfdr_inband, dwa_gain | | error model not built | | | |
 | logic_mismatches, logic_conversions_checked, logic_reset_unknowns | | logic bench not built | | | |
@@ -106,13 +106,13 @@ Every figure in the table comes from the signoff run of .ci/run on a clean clone
 | amp_output_cm | 0.89 to 0.91 V | 0.901 | 0.901 | 0.902 | V |
 | comp1_hysteresis | at most 1 mV | 0.2 | 0.2 | 0.2 | mV |
 | sample_boost_stress | at most 1.95 V | 1.869 | 1.907 | 1.942 | V |
-| amp_offset_sigma | at most 1.5 mV | 2.079 (sigma of 30 samples), not met | | | mV |
-| decision_error | at most 8 mV | 3.064 | 1.543 | 11.71, not met | mV |
-| aperture_delay | at most 0.75 ns | 0.164 | 0.585 | 0.0669 | ns |
+| amp_offset_sigma | at most 1.5 mV | 2.064 (sigma of 30 samples), not met | | | mV |
+| decision_error | at most 8 mV | 2.410 | 2.123 | 2.709 | mV |
+| aperture_delay | at most 0.75 ns | 0.165 | 0.587 | 0.0668 | ns |
 
-signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched (112 devices and 61 ports), array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF FAIL. Every row of the specification that is built met its limit at every corner, and the planted start-up fault was caught at every corner, but two project rows missed and were not yet in signoff/pending: amp_offset_sigma (2.08 mV against 1.5 mV) and decision_error (11.7 mV at ff_hot against 8 mV). Both now stand there with their figures, which with the same figures makes the verdict SIGNOFF OPEN. The run was not repeated on the final commit. The model, logic-bench and flow rows have no bench yet and stand there too.
+signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched, array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF OPEN. Every row of the specification that is built met its limit at every corner, and the planted start-up fault was caught at every corner. What failed is listed in signoff/pending: amp_offset_sigma, whose three recorded attempts are in doc/design_notes.rst, and the model, logic-bench and flow rows, which have no bench yet.
 
-The conversions bench at tt took about 22 min of CPU on one thread on the extracted array (from ps during `make conversions-mismatch`), and the whole CI run took 49 min 23 s of wall time. The aperture and decision benches take about 10 min each a corner, which keeps the run above the 30 minutes that CI aims at.
+The whole CI run took 42 min 16 s of wall time. The aperture and decision benches take about 10 min each a corner, which keeps the run above the 30 minutes that CI aims at.
 
 ## Repository
 
