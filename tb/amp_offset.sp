@@ -56,9 +56,9 @@ let zero = vout[3900]
 let step = vout[5900]
 
 * noise gain from the known offset in the third cycle
-* The offset source sits between each summing node and the amplifier's input pin, outside the
-* isolation switches, so the gain it sees carries every capacitance on the summing nodes in
-* amplify, the input pair's included.
+* The offset source sits between each summing node and the amplifier's input pin, so the figure
+* is referred to the pins. The gate charge that the input pair's own offset moves in amplify
+* therefore counts as offset.
 let ok = 1
 if abs(zero) > 0.5 or abs(step) > 1
   let ok = 0

@@ -84,10 +84,10 @@ if e1 < 250n or e3 > 300n or e5 < 1050n or e7 > 1100n
 end
 
 * summing node just ahead of each edge, and settled from the idle conversions
-* The comparator's input capacitance changes as its clock rises, which pulls the nodes toward
-* each other by a fixed fraction of their difference. That kick cannot change the sign that the
-* comparator sees, so each node is read 100 ps before the 50 % point, where the 150 ps edge has
-* not begun, and the kick is printed apart. What it leaves on the nodes after the comparator
+* The comparator's input capacitance changes as its clock rises, which moves the nodes by a
+* small fraction of their difference. That kick cannot change the sign that the comparator
+* sees, so each node is read 100 ps before the 50 % point, where the 150 ps edge has not
+* begun, and the kick is printed apart. What it leaves on the nodes after the comparator
 * resets is in the readings of the following edges.
 let p1 = e1 - 100p
 let p2 = e2 - 100p

@@ -72,7 +72,7 @@ The comparator sees the input through the array's attenuation, and every error t
 
 The measured figures come from the signoff run of .ci/run described under Results, on the schematic blocks with the extracted array. The amplifier's term is taken at its output, where the error reaches stage 2. amp_offset refers that error to the amplifier's input pins through the noise gain that a known 4 mV step at the pins gives (5.50 at tt), so the offset's own 2.06 mV σ already holds the part that the pair's gate charge adds in amplify. That offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 20 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
 
-The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator pulls the two nodes toward each other by up to 1.8 % of their difference (at ff_hot), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
+The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator moves the two nodes by a fraction of their difference (1.8 % toward each other at ff_hot, 0.3 % or less at tt and ss_cold), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
 
 ### The drawn array
 
