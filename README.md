@@ -82,7 +82,7 @@ layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The 
 
 ## Results
 
-Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit d32ea80, with an empty HOME and shared/ beside it, on 8 cores. That commit holds the design as released here, and the later commit changes only the documentation. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The noise bench runs at 85 C at every corner.
+Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit d32ea80, with an empty HOME and shared/ beside it, on 8 cores. That commit holds the design as released here, and the later commits change only the documentation and the comments of two benches. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The noise bench runs at 85 C at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
