@@ -2,11 +2,13 @@ Design notes
 ============
 
 Each note records a design failure met while building mikshape, with its cause and the
-fix. Every figure is from a schematic simulation unless it names the extracted array.
-Where a note names a bench, the figure comes from that bench under signoff sim at the
-corner named. Where it names none, the
-figure comes from an exploratory ngspice run at tt outside the benches, which was not
-kept.
+fix. The blocks are simulated as schematics. Since the first-stage array was drawn, every
+bench that loads it (amp_dc, amp_loop, amp_offset, amp_settle, noise, aperture, decision,
+conversions) simulates its Magic extraction, as signoff/mikshape.toml runs them, and the
+figures of those benches from then on come from the extracted array. Where a note names a
+bench, the figure comes from that bench under signoff sim at the corner named. Where it
+names none, the figure comes from an exploratory ngspice run at tt outside the benches,
+which was not kept.
 
 Comparator
 ----------
@@ -256,8 +258,9 @@ Loop bandwidth check failing at ss, 1.71 V, -40 C
   1.71 V and -40 C gave no figure. With about 78 degrees of margin a two-pole loop settles
   on a real closed-loop pole about 1.5 times its unity-gain frequency. The bench now sets
   the step against the slower closed-loop pole from the measured unity-gain frequency and
-  margin, and that case gives 74.8 degrees and 21.8 MHz from the step against 27.6 MHz
-  predicted (amp_loop, crossing corner).
+  margin, and that case gave 74.8 degrees and 21.8 MHz from the step against 27.6 MHz
+  predicted (amp_loop, crossing corner, with the output cascodes of 70/2 um that the gain
+  note above replaced). The run of make crossings on d32ea80 gives 77.0 degrees there.
 
 No operating point for the loop analysis
   With the CMFB node reachable only inside the amplifier, a bench tie created a new node
