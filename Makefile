@@ -2,9 +2,9 @@
 
 CONFIG := signoff/mikshape.toml
 CORNER ?= tt
-BENCHES := amp_dc amp_loop amp_settle amp_offset comparator_offset noise bias_startup sample_boost aperture conversions dc_codes
+BENCHES := amp_dc amp_loop amp_settle amp_offset comparator_offset noise bias_startup sample_boost aperture decision conversions dc_codes model
 
-.PHONY: all test signoff tone conversions-mismatch $(BENCHES)
+.PHONY: all test signoff tone even-tone conversions-mismatch $(BENCHES)
 
 all: ctrl-vvp layout
 
@@ -38,3 +38,8 @@ conversions-mismatch: all
 	@for run in tt tt_sample_1 tt_sample_2 tt_sample_3 tt_sample_4 tt_sample_5; do \
 		grep -H "max_error_lsb" build/conversions_mismatch/spec/conversions/$$run/command.log || exit 1; \
 	done
+
+# the even mode at tt on a tone near fs/4, outside CI
+# The tone runs through the conversions bench with DWA_MODE high, in its own folder.
+even-tone: all
+	signoff sim runs/even_mode.toml even_tone --corner tt --out build/even_tone

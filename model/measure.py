@@ -124,3 +124,36 @@ def average_power(time, supplies, start, stop):
     for voltage, current in supplies:
         total -= np.interp(grid, time, voltage) * np.interp(grid, time, current)
     return float(np.trapezoid(total, grid) / (stop - start))
+
+
+def sampling_instant(time, vdiff, edges, held, earliest=-0.5e-9, latest=2.0e-9, step=1e-12):
+    """Fit held = -gain * vdiff(edge - aperture) + offset over the samples of one run.
+
+    Returns (aperture, gain, offset, rms residual). The aperture is positive when the input
+    was taken before the reference edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(edges) != len(held):
+        raise MeasureError("each sampling edge needs one held value")
+    if len(edges) < 4:
+        raise MeasureError(f"{len(edges)} samples cannot fix a gain, an offset and an instant")
+    if not np.all(np.isfinite(held)):
+        raise MeasureError("a held value is not finite")
+    if edges.min() + earliest < time[0] or edges.max() - earliest > time[-1]:
+        raise MeasureError("a sampling edge lies too close to the end of the waveform")
+    best = None
+    for aperture in np.arange(earliest, latest + step / 2, step):
+        taken = np.interp(edges - aperture, time, vdiff)
+        if np.ptp(taken) == 0:
+            raise MeasureError("the input did not change between samples")
+        design = np.column_stack([-taken, np.ones_like(taken)])
+        solution, _, _, _ = np.linalg.lstsq(design, held, rcond=None)
+        residual = float(np.sqrt(np.mean((design @ solution - held) ** 2)))
+        if best is None or residual < best[3]:
+            best = (float(aperture), float(solution[0]), float(solution[1]), residual)
+    if best[0] in (earliest, latest) or abs(best[0] - latest) < step / 2:
+        raise MeasureError(f"the fitted instant {best[0] * 1e9:.3f} ns sits at the end of the search")
+    if best[1] <= 0:
+        raise MeasureError("the fitted sampling gain is not positive")
+    return best

@@ -5,6 +5,7 @@ module mikshape_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dwa_en,
+  input  logic       dwa_mode,
   input  logic       comp1,
   input  logic       comp2,
   output logic       top1,
@@ -36,7 +37,7 @@ module mikshape_ctrl (
   );
 
   mikshape_dwa stage1 (
-    .clk, .rst_n, .run, .cycle, .cycle_next, .compare1, .dwa_en, .comp1,
+    .clk, .rst_n, .run, .cycle, .cycle_next, .compare1, .dwa_en, .dwa_mode, .comp1,
     .up1, .dn1, .d1_hold
   );
 

@@ -41,7 +41,7 @@ RTRK1 trk1_src trk1 50
 .save v(vinp) v(vinn) v(x1.topp) v(x1.topn) v(x1.top1_d) v(vdd)
 .control
 set num_threads=1
-tran 20p 1000n
+tran 100p 1000n
 
 let half = v(vdd)[0] / 2
 let vind = v(vinp) - v(vinn)

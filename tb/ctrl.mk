@@ -11,7 +11,7 @@ CTRL_TB := tb/ctrl_directed_tb.sv
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: ctrl-vvp ctrl-test
+.PHONY: ctrl-vvp ctrl-test logic-test
 
 ctrl-vvp: $(CTRL_BUILD)/mikshape_ctrl.vvp
 
@@ -27,3 +27,7 @@ $(CTRL_BUILD)/ctrl_directed_tb.vvp: $(CTRL_RTL) $(CTRL_TB)
 ctrl-test: $(CTRL_BUILD)/ctrl_directed_tb.vvp
 	$(VVP) -n $< | tee $(CTRL_BUILD)/ctrl_directed.log
 	@tail -n 1 $(CTRL_BUILD)/ctrl_directed.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'
+
+# RTL against the model's pointer memory and codes, and the reset test
+logic-test:
+	python3 tb/logic.py

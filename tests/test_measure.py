@@ -144,3 +144,46 @@ def test_average_power_rejects_window_outside():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, [(time, time)], 0.5e-6, 2e-6)
+
+
+def sampled_tone(aperture, gain=0.72, offset=1e-3, count=13):
+    time = np.linspace(0, 3e-6, 300001)
+    vdiff = 0.89 * np.sin(2 * np.pi * 1.875e6 * time + 0.3)
+    edges = 100e-9 + 200e-9 * np.arange(count)
+    held = -gain * np.interp(edges - aperture, time, vdiff) + offset
+    return time, vdiff, edges, held
+
+
+@pytest.mark.parametrize("aperture", [0.165e-9, 0.59e-9, -0.1e-9])
+def test_sampling_instant_known_answer(aperture):
+    time, vdiff, edges, held = sampled_tone(aperture)
+    found, gain, offset, residual = measure.sampling_instant(time, vdiff, edges, held)
+    assert found == pytest.approx(aperture, abs=2e-12)
+    assert gain == pytest.approx(0.72, rel=1e-3)
+    assert offset == pytest.approx(1e-3, abs=1e-5)
+    assert residual < 1e-5
+
+
+def test_sampling_instant_sign_of_delay():
+    # A sample taken after the edge must read negative, never as the same delay
+    time, vdiff, edges, held = sampled_tone(-0.3e-9)
+    assert measure.sampling_instant(time, vdiff, edges, held)[0] < -0.29e-9
+
+
+def test_sampling_instant_rejects_inverted_gain():
+    time, vdiff, edges, held = sampled_tone(0.2e-9, gain=-0.72)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instant(time, vdiff, edges, held)
+
+
+@pytest.mark.parametrize("cut", ["few", "nan", "length"])
+def test_sampling_instant_rejects_bad_input(cut):
+    time, vdiff, edges, held = sampled_tone(0.2e-9)
+    if cut == "few":
+        edges, held = edges[:3], held[:3]
+    elif cut == "nan":
+        held[4] = np.nan
+    else:
+        held = held[:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instant(time, vdiff, edges, held)
