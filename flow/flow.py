@@ -106,9 +106,11 @@ def route_violations(logs):
         fail(f"cannot read {path}: {error}")
     if "detailedroute__route__drc_errors" not in metrics:
         fail("5_2_route.json has no detailedroute__route__drc_errors")
+    if "detailedroute__antenna__violating__nets" not in metrics:
+        fail("5_2_route.json has no detailedroute__antenna__violating__nets")
     drc = metrics["detailedroute__route__drc_errors"]
-    antenna = metrics.get("detailedroute__antenna__violating__nets", 0)
-    if not all(isinstance(value, int) and value >= 0 for value in (drc, antenna)):
+    antenna = metrics["detailedroute__antenna__violating__nets"]
+    if not all(type(value) is int and value >= 0 for value in (drc, antenna)):
         fail(f"unexpected route metrics: drc {drc!r}, antenna {antenna!r}")
     print(f"flow: {drc} routing DRC errors, {antenna} antenna violations", flush=True)
     return drc + antenna
@@ -132,7 +134,10 @@ def number(pattern, text, what):
     found = re.findall(pattern, text, re.M)
     if len(found) != 1:
         fail(f"cannot read {what}")
-    value = float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        fail(f"cannot read {what} from '{found[0]}'")
     if not math.isfinite(value):
         fail(f"{what} is not a number")
     return value

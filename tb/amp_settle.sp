@@ -54,6 +54,7 @@ VDN6 dn6 0 pwl(0 0 285n 0 285.15n {vdd} 400n {vdd} 400.15n 0 465n 0 465.15n {vdd
 
 .save v(x1.outp) v(x1.outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 .control
+set num_threads=1
 tran 0.1n 800n
 
 * settled outputs at each stage-2 sampling instant

@@ -63,14 +63,19 @@ def subcircuit(netlist, name):
     """Lines of one subcircuit of the run's netlist, continuation lines joined."""
     lines = []
     inside = False
+    header = False
     for raw in Path(netlist).read_text().splitlines():
         line = raw.strip()
         if line.lower().startswith(".subckt") and line.split()[1] == name:
-            inside = True
+            inside = header = True
             continue
         if inside and line.lower().startswith(".ends"):
             return lines
         if inside:
+            # Skip the rest of the port list
+            if header and line.startswith("+"):
+                continue
+            header = False
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
             elif line and not line.startswith("*"):
@@ -290,7 +295,10 @@ def figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"cannot read the figure in '{line.strip()}'") from error
     return found
 
 
@@ -306,7 +314,13 @@ def listed(text, label, count):
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] == label:
-            values.append(float(fields[1]))
+            try:
+                value = float(fields[1])
+            except ValueError as error:
+                raise BenchError(f"cannot read the value in '{line.strip()}'") from error
+            if not math.isfinite(value):
+                raise BenchError(f"{label} printed {fields[1]}")
+            values.append(value)
     if len(values) != count:
         raise BenchError(f"{label}: {len(values)} values printed, {count} expected")
     return np.array(values)
