@@ -16,11 +16,10 @@ include crossings/crossings.mk
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the tone at the typical corner, printing its codes
-# signoff sim exits non-zero while model_agreement has no figure, so the codes decide here.
+# the tone at the typical corner, printing its codes and the model's
 tone: all
-	-signoff sim $(CONFIG) conversions --corner tt
-	@grep "sample at" build/signoff/mikshape.sim.conversions/spec/conversions/tt/command.log
+	signoff sim $(CONFIG) conversions --corner tt
+	@grep -E "sample at|model at" build/signoff/mikshape.sim.conversions/spec/conversions/tt/command.log
 
 test: all
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,8 +30,8 @@ signoff: all
 	signoff run $(CONFIG)
 
 # the tone at tt on five fixed-seed mismatch samples, outside CI
-# signoff sim exits non-zero while model_agreement has no figure, so the codes decide here:
-# the grep fails when a sample printed no max_error_lsb.
+# The model runs without mismatch, so model_agreement may miss on a sample and signoff sim
+# exit non-zero. The codes decide here: the grep fails when a sample printed no max_error_lsb.
 conversions-mismatch: all
 	-signoff sim $(CONFIG) conversions --corner tt --samples 5 --out build/conversions_mismatch
 	@for run in tt tt_sample_1 tt_sample_2 tt_sample_3 tt_sample_4 tt_sample_5; do \

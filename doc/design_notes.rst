@@ -282,6 +282,23 @@ Reset seen by one clock edge only
   pointer memory, after which stored pairs no longer summed to 0 modulo 7. Every
   falling-edge register is now cleared by a registered copy of RST_N.
 
+Decision path of the pointer logic
+  The stage-1 decision may arrive 3.35 ns after the rising edge (flow/constraint.sdc), and
+  the falling-edge pointer and unit registers take it shortly after 5 ns. To keep the ring
+  addition and the unit selection out of that window, the RTL computes both possible next
+  pointers and unit masks from registers while CLK is high, and the decision only steers
+  the multiplexers in front of the registers.
+  The routed logic leaves 0.30 to 0.39 ns of slack on these paths (flow bench, slow
+  corner, extracted layout).
+
+Stage-2 release on the rising edge
+  up2 and dn2 are the stage-2 SAR registers gated by a rising-edge register that releases
+  the array at rising edge 8, so their group has two bounds in flow/constraint.sdc (2.30 ns
+  after a falling edge for the DAC steps, 2.45 ns after a rising edge for the release). The
+  gate makes them the slowest array controls (2.246 ns against about 2.14 ns for up1 and
+  dn1, flow bench, slow corner, extracted layout). The co-simulation delays the whole group
+  by the later bound, 2.45 ns.
+
 Noise
 -----
 
@@ -308,3 +325,51 @@ Input-referred noise of 1.00 mV at tt and 85 C
   sampled charge (top plate less the gain-weighted bottom plates), which gives the expected
   kT/C. The CMFB tie also diverged when it was searched by secant on a railed output, so
   the bench first matches the CMFB node, then bisects on the output common mode.
+
+Error model and its bench
+-------------------------
+
+Amplifier copies with the array took 15 minutes
+  The model bench first built each of its 10 mismatched amplifier copies with bias_gen,
+  the switch drivers and the extracted first-stage array, as the amp_offset deck does. At tt
+  the deck reached 80 ns of its 400 ns in 3 minutes of CPU. The copies now carry the
+  amplifier with its own feedback network made of kit MIM units and the array's top-plate
+  and Cf switch sizes, and share one bias generator, which takes 53 s (model, tt). The
+  isolation and reset switches whose gate charge sets most of the offset sit inside
+  residue_amp, so they stay in every copy. The copies give 2.66 mV sigma at the amplifier's
+  input over 10 copies, against 2.06 mV over the 30 samples of amp_offset (model and
+  amp_offset, tt, schematic amplifier).
+
+Aperture bench took 14 minutes a corner
+  The aperture deck ran with a 20 ps step limit over 1 us of the whole core. With 100 ps
+  it gives 0.1648 ns at tt and 0.5865 ns at ss_cold, against 0.1648 and 0.587 ns with
+  20 ps, in under 3 minutes of CPU (aperture, signoff sim, tt and ss_cold), so the deck now
+  uses 100 ps and the model bench runs the same deck.
+
+Residue gain error from three residues
+  amp_settle prints its worst residue error, which mixes the static gain error with the
+  settling of a large step. The model takes a line fitted through the three residues
+  (+0.6, -0.6 and +0.06 V) against their ideal values, whose slope gives the gain error
+  that scales every residue: -0.015 % at tt (model, tt, extracted array), because the
+  extracted Cf carries slightly less fringe than four input units. The amplifier fault of
+  tests/faults/amp_tail_slip.patch reads 5.49 % there and the model's SNDR falls to
+  44.3 dB (model, tt, patched copy).
+
+Sampling instant of the conversions run
+  Benches share no results, so the conversions bench cannot take the aperture from the
+  aperture bench. It reads the sampled input on the top plates 100 ps before each first
+  stage-1 decision and fits gain, offset and sampling instant over the whole run
+  (model/measure.py, sampling_instant). At ss_cold the fit gives 0.533 ns with 0.36 mV of
+  residual over 15 samples, and the model then agrees with the transistors to 0.5 LSB rms
+  (conversions, ss_cold, with co-simulated delays of 2.9, 1.3 and 2.3 ns, a run before the
+  final bounds). The aperture bench's 0.587 ns comes from ramps through zero and a DC
+  calibration. Both refer to the same edge.
+
+Shaping test at DC
+  A single unit 1 % off also moves the mean of the seven rotated units, which is an
+  inter-stage gain error that DWA cannot shape. The shaping tests therefore compare against
+  an array whose seven units sit at their mean, and keep the input 5 mV clear of the
+  stage-1 thresholds so both arrays take the same decisions. A DC test that only asks for
+  a deep notch at DC cannot fail with the product's pointer offset of 3, because
+  1 - z^-3 has a zero at DC too, so the test also requires the error to be open at fs/3,
+  which only the offset of 1 gives.

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 requirements and the plan, worked concrete cases through it and reported the faults that
 they could show. A second reading of the plan later added two cases (R2-1 and R2-2), and
-a reading of the first whole converter added seven more (R3-1 to R3-7). Each
+a reading of the first whole converter added seven more (R3-1 to R3-7). The even DWA
+mode and the per-group interface bounds changed the plan, and a reviewer who had only the
+requirements and the changed plan worked ten cases through them (R4-1 to R4-10); six of
+them hold on the design as built, and the other four changed it. Each
 row gives the failing case, its severity, the fix now in the design and what covers it.
 The figures in the failing cases are the reviewers' hand calculations on the plan, not
 simulations.
@@ -26,7 +29,7 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - One convention: c = 1 when top_p > top_n, d_p reacts to c = 0, d_n to c = 1,
        D1 = sum w (1 - c), D2 likewise
      - dc_codes bench at tt (819 and 358 within 3 LSB); Table 4.1 replay in the directed
-       logic test; the model when it is built
+       logic test and the model's tests; the logic bench's DC cases (819 and 358)
    * - DR-2
      - D1 overwritten before DOUT uses it (447 against 959 on the tone)
      - blocks
@@ -48,13 +51,14 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - blocks the logic rows
      - RST_N clears every register; DVALID once a conversion, 23 cycles after the first
        sampling edge
-     - Directed logic test (X and Z scan, DC input); the logic bench and its reset row when
-       built
+     - Directed logic test (X and Z scan, DC input); the logic bench's DC cases and
+       logic_reset_unknowns in the CI run
    * - DR-6
      - DWA_EN = 0 reuses units within a conversion (1011 against 819)
      - blocks DWA-off operation
      - Pointers advance within a conversion, which starts from the reset pair
-     - Directed logic test with DWA_EN = 0; the model when it is built
+     - Directed logic test with DWA_EN = 0; the logic bench against the model with DWA off;
+       the model's dwa_gain run with DWA off
    * - DR-7
      - bias_startup fails a working bias and passes a dead one
      - blocks, false pass
@@ -75,18 +79,20 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - DWA_EN changed in mid-conversion corrupts a pointer pair
      - blocks
      - DWA_EN sampled at the stage-1 sampling edge; pairs written whole
-     - Directed logic test changes DWA_EN and RST_N at each of the 20 cycle positions
+     - Directed logic test and the logic bench change DWA_EN, DWA_MODE and RST_N at each of
+       the 20 cycle positions, against the model's pointer rule
    * - DR-11
      - Decision-error budget understated (54 to 57 mV against 50 mV)
      - costs margin
      - Targets of 4 mV comparator and 1.5 mV amplifier offset sigma; budget 39.5 mV
-     - comparator_offset bench; conversions at every corner; the model's offset draws when
-       built
+     - comparator_offset bench; conversions at every corner; the model bench draws the
+       comparator and amplifier offsets measured from its mismatched copies
    * - DR-12
      - SNDR margin of 0.7 dB at the worst draw
      - costs margin
      - Budgets stated on the worst draw; targets of 0.35 % residue error and 0.35 mV noise
-     - The model bench when it is built
+     - The model bench prints the worst and median SNDR of 200 draws at every corner in the
+       CI run
    * - DR-13
      - CI time undercounted
      - costs the 30-minute aim
@@ -96,7 +102,7 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - DWA gain with Cf mismatch drawn is about 12 dB
      - costs the stretch rows
      - First-stage unit mismatch includes Cf and the eighth unit
-     - The dwa_gain run of the model when it is built
+     - dwa_gain at every corner in the CI run, with Cf and the eighth unit drawn
    * - R2-1
      - The co-simulated logic has no delay from comparator to array, and the flow has no
        port delays, so a slow routed logic could leave stage 2 12 mV short of settling while
@@ -173,3 +179,72 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - the conversions rows can pass while the chip gives wrong codes
      - Not built yet: per-group bounds in the SDC and in the co-simulation
      - Stands in signoff/pending under the flow rows
+   * - R4-1
+     - A decision that reaches the positive and negative pointer registers differently near
+       the falling edge stores a pair with p + n not 0 modulo 7. In odd mode on the 3fs/8
+       tone that reuses a unit in 10 of the next 58 conversions (250 mV DAC error) until
+       reset
+     - blocks
+     - Only the positive pointer is stored; each conversion's negative pointer starts at
+       -p modulo 7, so a split decision spoils only its own conversion
+     - The logic bench and the directed logic test on the changed memory (same rule as the
+       model, working pair checked to sum to 0 after every conversion). The healing follows
+       from the one stored pointer and is not shown by a test of its own
+   * - R4-2
+     - The co-simulated logic reads the decision at the falling edge, 3.95 ns after the
+       comparator clock, while the SDC allows the comparator 2.3 ns
+     - false pass
+     - Row comp1_decision_time (at most 2.3 ns) on the comparator bench's decision time
+     - comp1_decision_time at every corner in the CI run
+   * - R4-3
+     - If the comparator output followed the StrongARM's reset, the falling-edge capture
+       would race the reset by tens of ps at the fast corner
+     - false pass if it applied
+     - None needed. The comparator's NOR latch holds each decision through the reset
+     - spice/comparator.sp; the decision bench and conversions rows
+   * - R4-4
+     - Nothing checks the earliest comparator clock, so a re-route could shrink the array's
+       window below the co-simulation's 3.6 ns while every slack stays positive
+     - false pass
+     - The flow bench measures, at its slow and fast corners, the time from the latest
+       array control to the earliest comparator clock, held by the row flow_array_window
+       (at least 3.6 ns)
+     - flow_array_window in the CI run (3.647 ns at slow and 4.507 ns at fast in a run of the
+       flow bench on the same RTL before it)
+   * - R4-5
+     - Clock-level false paths between the two edges could drop the comparator-to-register
+       paths
+     - false pass if it applied
+     - None needed. Every exception in flow/constraint.sdc runs through the output ports it
+       bounds, and the inputs carry input delays
+     - flow_setup_slack; the flow bench prints each group's arrival and slack
+   * - R4-6
+     - The routed arrivals would miss their bounds if they did not carry the 5 % derate
+     - blocks if it applied
+     - None needed. 6_final.sdc keeps set_timing_derate, and each STA session of the flow
+       bench reads it
+     - flow_setup_slack and flow_hold_slack
+   * - R4-7
+     - A bench that compares only pointers would pass a backward step with the wrong unit
+       mask, and D1 could be overwritten before DOUT
+     - false pass if it applied
+     - None needed. The logic bench compares up1 and dn1 after every decision and DOUT after
+       every conversion with the model, and D1 has its holding register (DR-2)
+     - logic_mismatches in the CI run; make even-tone runs backward steps on transistors
+   * - R4-8
+     - A reset that clears only the pointer memory and the count leaves X on the outputs
+     - blocks if it applied
+     - None needed. RST_N clears every register
+     - logic_reset_unknowns; RST_N dropped and released at each of the 20 cycle positions in
+       the logic bench
+   * - R4-9
+     - With DWA_EN low, DWA_MODE could still turn the pointers back
+     - false pass if it applied
+     - None needed. With DWA_EN low the logic and the model step forward
+     - logic_mismatches with DWA_EN and DWA_MODE changed at random and at each cycle position
+   * - R4-10
+     - A bench that changes DWA_EN with the sampling edge leaves the conversion that takes it
+       to the simulator's event order
+     - cosmetic
+     - None needed. The logic bench drives its inputs 1 ns after a clock edge
+     - tb/logic_tb.sv

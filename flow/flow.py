@@ -1,4 +1,6 @@
+#!/usr/bin/env python3
 # Control logic through the OpenROAD flow
+
 import json
 import math
 import os
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = "mikshape_ctrl"
 CORES = 4
+PERIOD = 10.0
 
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -59,7 +62,23 @@ proc group_arrival {{name edge ports}} {{
   }}
   puts [format "group %s|%s|%.4f|%.4f" $name $edge $worst_arrival $worst_slack]
 }}
+
+# Report the earliest arrival of the comparator clocks after the rising edge
+proc earliest_arrival {{ports}} {{
+  set ends [find_timing_paths -path_delay min -rise_from [get_clocks clk] \
+    -to [get_ports $ports] -group_path_count 1000 -endpoint_path_count 1]
+  if {{[llength $ends] == 0}} {{
+    error "no short path to $ports"
+  }}
+  set earliest 1e9
+  foreach end $ends {{
+    set point [lindex [get_property $end points] end]
+    set earliest [expr {{min($earliest, [get_property $point arrival])}}]
+  }}
+  puts [format "earliest|%.4f" $earliest]
+}}
 {groups}
+earliest_arrival {{clk_comp1 clk_comp2}}
 puts "session complete"
 """
 
@@ -162,6 +181,16 @@ def slow_arrivals(text):
     return [(name, edge, float(arrival), float(slack)) for name, edge, arrival, slack in rows]
 
 
+def array_window(text, corner):
+    """Time from the latest array control to the earliest comparator clock, in ns."""
+    arrivals = slow_arrivals(text)
+    steps = [arrival for name, edge, arrival, _ in arrivals if name == "array controls" and edge == "fall"]
+    earliest = number(r"^earliest\|(-?[\d.]+)$", text, f"earliest comparator clock at {corner}")
+    if len(steps) != 1:
+        fail(f"cannot read the array controls at {corner}")
+    return PERIOD / 2 + earliest - steps[0], earliest, steps[0]
+
+
 def main():
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -177,14 +206,17 @@ def main():
     # Time each corner in its own session
     setup = {}
     hold = {}
+    window = {}
     arrivals = []
     for corner, name in CORNERS.items():
         text = sta_session(results, corner, liberty / name)
         check_annotation(text, corner)
         setup[corner] = number(r"^worst slack max (-?[\d.]+)$", text, f"setup slack at {corner}")
         hold[corner] = number(r"^worst slack min (-?[\d.]+)$", text, f"hold slack at {corner}")
-        print(f"flow: {corner} corner, setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns",
-              flush=True)
+        window[corner], earliest, latest = array_window(text, corner)
+        print(f"flow: {corner} corner, setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns, "
+              f"array controls by {latest:.3f} ns after the falling edge, comparator clocks from "
+              f"{earliest:.3f} ns after the rising edge, {window[corner]:.3f} ns between them", flush=True)
         if corner == "slow":
             arrivals = slow_arrivals(text)
 
@@ -204,6 +236,7 @@ def main():
     print(f"setup_slack_ns = {setup[setup_corner]:.4f}")
     print(f"hold_slack_ns = {hold[hold_corner]:.4f}")
     print(f"logic_power_mw = {power:.4f}")
+    print(f"array_window_ns = {min(window.values()):.4f}")
 
 
 if __name__ == "__main__":

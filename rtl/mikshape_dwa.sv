@@ -17,7 +17,6 @@ module mikshape_dwa (
 );
 
   logic [2:0] stored_p [0:2];
-  logic [2:0] stored_n [0:2];
   logic [1:0] slot;
   logic [1:0] count;
   logic       shaping;
@@ -62,12 +61,16 @@ module mikshape_dwa (
   endfunction
 
   // Pick the pair left three conversions ago, or two in even mode
+  // Only the positive pointer is kept, and the negative one starts at -p modulo 7.
+  // A decision that reaches the two pointers' registers differently, near the
+  // falling edge, can then spoil only its own conversion and never a stored pair.
   always_comb begin
     case ({even, slot})
-      3'b001, 3'b100: begin start_p = stored_p[1]; start_n = stored_n[1]; end
-      3'b010, 3'b101: begin start_p = stored_p[2]; start_n = stored_n[2]; end
-      default:        begin start_p = stored_p[0]; start_n = stored_n[0]; end
+      3'b001, 3'b100: start_p = stored_p[1];
+      3'b010, 3'b101: start_p = stored_p[2];
+      default:        start_p = stored_p[0];
     endcase
+    start_n = start_p == 3'd0 ? 3'd0 : 3'(4'd7 - start_p);
   end
 
   // Set the step width (4, 2, 1 in cycles 6, 7, 8)
@@ -99,13 +102,11 @@ module mikshape_dwa (
     raised_n = dn1 | select_n;
   end
 
-  // Write the pair back whole after each conversion
+  // Write the pointer back after each conversion
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      for (int i = 0; i < 3; i++) begin
+      for (int i = 0; i < 3; i++)
         stored_p[i] <= 3'd0;
-        stored_n[i] <= 3'd0;
-      end
       slot     <= 2'd0;
       count    <= 2'd0;
       shaping  <= 1'b0;
@@ -124,10 +125,8 @@ module mikshape_dwa (
       end
       if (cycle_next == 5'd9) begin
         for (int i = 0; i < 3; i++) begin
-          if (slot == 2'(i)) begin
+          if (slot == 2'(i))
             stored_p[i] <= pointer_p;
-            stored_n[i] <= pointer_n;
-          end
         end
         slot    <= slot == 2'd2 ? 2'd0 : slot + 2'd1;
         d1_hold <= d1;

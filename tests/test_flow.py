@@ -95,13 +95,28 @@ def test_slow_arrivals_known_rows(slow_log):
     assert [(name, edge) for name, edge, _, _ in rows] == [(name, edge) for name, _, edge in flow_script.GROUPS]
     assert rows[0] == ("array controls", "fall", 2.2457, 0.0543)
     assert rows[4] == ("phases", "fall", 2.3345, -0.021)
-    assert rows[5] == ("code", "rise", 1.8658, 3.1342)
+    assert rows[5] == ("code", "rise", 1.8658, 0.5842)
 
 
 def test_slow_arrivals_rejects_missing_row(slow_log):
     print("dropping the comparator clock row")
     with pytest.raises(SystemExit):
         flow_script.slow_arrivals(slow_log.replace("group comparator clocks|rise|0.9889|0.0611\n", ""))
+
+
+def test_array_window_known_answer(slow_log):
+    print("window from the latest array control to the earliest comparator clock")
+    window, earliest, latest = flow_script.array_window(slow_log, "slow")
+    assert (earliest, latest) == (0.8886, 2.2457)
+    assert window == pytest.approx(5.0 + 0.8886 - 2.2457, abs=1e-9)
+    later = slow_log.replace("group array controls|fall|2.2457|", "group array controls|fall|2.4457|")
+    assert flow_script.array_window(later, "slow")[0] == pytest.approx(window - 0.2, abs=1e-9)
+
+
+def test_array_window_needs_earliest_clock(slow_log):
+    print("a session without the earliest comparator clock")
+    with pytest.raises(SystemExit):
+        flow_script.array_window(slow_log.replace("earliest|0.8886\n", ""), "slow")
 
 
 # STA session

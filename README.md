@@ -2,7 +2,7 @@
 
 mikshape is a 10-bit, 5 MS/s SAR-assisted pipeline ADC in SKY130 for the low-IF path of a narrowband receiver, whose channel lies near fs/3. A 3-bit first stage samples the input on a 7-unit thermometer capacitor array, decides three bits with a StrongARM comparator and hands its residue to a folded-cascode amplifier with a gain of 4. An 8-bit binary SAR digitises the amplified residue, and one bit of redundancy absorbs first-stage decision errors of up to ±50 mV.
 
-The first stage picks its units by band-pass data-weighted averaging. Two pointers walk the seven units, and conversion i starts from the pointer pair that conversion i − 3 left, so the mismatch of the units is shaped by 1 − z⁻³ and leaves a notch at fs/3.
+The first stage picks its units by band-pass data-weighted averaging. Two pointers walk the seven units, and conversion i starts from the pointer pair that conversion i − 3 left, so the mismatch of the units is shaped by 1 − z⁻³ and leaves a notch at fs/3. With the DWA_MODE pin high, the even type starts from conversion i − 2 and turns the pointers back every two conversions, which shapes by 1 + z⁻² with a notch at fs/4.
 
 ```
  VINP/VINN ──► sample_boost ─► cdac1_array (8+8 units, 2+2 Cf units) ─► residue_amp (x4) ─► cdac2_array (128+128 units)
@@ -10,7 +10,7 @@ The first stage picks its units by band-pass data-weighted averaging. Two pointe
                                    ▼                                        │ bias_gen          ▼
                                comparator ──► mikshape_ctrl (SystemVerilog, co-simulated) ◄── comparator
                                                   │ DWA pointers, SAR sequencing, output code
- CLK, RST_N, DWA_EN ──────────────────────────────┘──► DOUT[9:0], DVALID
+ CLK, RST_N, DWA_EN, DWA_MODE ────────────────────┘──► DOUT[9:0], DVALID
 ```
 
 Full scale is 2 Vpp differential between the bench references VREFP = 1.4 V and VREFN = 0.4 V around VCM = 0.9 V. The supply is 1.71 to 1.89 V over −40 to 85 °C. Every analog block is hand-written SPICE on the PDK's devices, the first-stage array is drawn by a klayout.db script and simulated from its extraction, and the control logic runs inside ngspice through d_cosim and Icarus.
@@ -38,6 +38,7 @@ Two longer runs stay outside CI: `make crossings` runs each block's shortest ben
 | CLK | input | 100 MHz master clock, 20 cycles a conversion |
 | RST_N | input | Synchronous reset, active low, clears every register; hold it low for at least one full clock |
 | DWA_EN | input | Sampled at each stage-1 sampling edge; 1 selects band-pass DWA, 0 starts every conversion from the reset pointer pair |
+| DWA_MODE | input | Sampled with DWA_EN; 0 selects the odd type (notch at fs/3), 1 the even type (notch at fs/4) |
 | DOUT[9:0] | output | Offset-binary code, 512 at zero input, clamped at 0 and 1023 |
 | DVALID | output | High for one cycle with each new code; the first comes 23 cycles after the first sampling edge after reset |
 
