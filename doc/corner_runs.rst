@@ -1,7 +1,7 @@
 Corner and mismatch runs
 ========================
 
-Two runs are too long for CI and were made with the make targets below. Every figure comes
+Three runs are too long for CI and were made with the make targets below. Every figure comes
 from the schematic blocks with the extracted first-stage array, as signoff/mikshape.toml
 simulates them.
 
@@ -43,6 +43,69 @@ Every sample holds the 3 LSB of the typical row. The samples draw mismatch in ev
 of the converter, so their errors add the comparators' and the amplifier's offsets, which
 the one bit of redundancy absorbs, to the capacitor mismatch of both arrays, which it does
 not.
+
+Even mode on transistors
+------------------------
+
+``make even-tone`` converts a -1 dBFS tone at 31fs/128 (near fs/4) at tt with DWA_MODE
+high, through the conversions bench on the whole converter with the control logic
+co-simulated (runs/even_mode.toml). It was run on commit 569ab29, whose logic and analog blocks are those of the release, and
+on 46451c8 before the pointer memory kept one pointer, with the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (ns)
+     - Input (mV)
+     - Code
+     - Ideal code
+     - Model
+   * - 1102.763
+     - 597.338
+     - 818
+     - 817
+     - 818
+   * - 1302.763
+     - -631.395
+     - 189
+     - 188
+     - 189
+   * - 1502.763
+     - -659.300
+     - 173
+     - 174
+     - 174
+   * - 1702.763
+     - 566.695
+     - 801
+     - 802
+     - 801
+   * - 1902.763
+     - 714.913
+     - 878
+     - 878
+     - 878
+   * - 2102.763
+     - -496.536
+     - 258
+     - 257
+     - 258
+   * - 2302.763
+     - -763.640
+     - 121
+     - 121
+     - 120
+   * - 2502.763
+     - 421.597
+     - 727
+     - 727
+     - 727
+
+Every code lies within 1 LSB of the ideal code at the top-plate switch edge, the model
+with the even rule agrees to 0.5 LSB rms, and the power is 0.474 mW. The run takes the
+sampling instant 0.165 ns ahead of the switch edge from its own top plates. Eight codes
+show that the converter works with backward pointer steps on transistors, not the notch
+at fs/4, which the model's tests show.
 
 Crossing corners
 ----------------

@@ -211,6 +211,13 @@ Amplifier offset of 2.08 mV sigma after the input isolation
   taken further. A balanced reset needs the outputs' common mode held apart from their
   difference in reset, which the present switched-capacitor CMFB does not give.
 
+  Sizing the pair cannot reach the row either. The pair's own offset falls as one over the
+  square root of its area A, while the part that its gate charge adds grows with A, so the
+  offset goes as (1 + bA) / sqrt(A) with bA = 0.56 today (the factor of 1.56). That is
+  least at bA = 1, an area 1.79 times today's, where it is 2 / sqrt(1.79) = 1.50 times the
+  pair's present 1.32 mV, about 1.97 mV. No pair size gives 1.5 mV while the gates are
+  reset to VCM.
+
 Decision error of 11.7 mV at ff_hot
   The decision bench read 3.1 mV at tt and 1.5 mV at ss_cold but 11.7 mV at ff_hot (CI run
   of 8a8d8e3), against the 8 mV row, most of it at the first decision with inputs of 0.6 V.

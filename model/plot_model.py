@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Model plots
 
-Generates doc/model_spectrum.png (output spectrum with DWA on and off at the worst
-draw, in-band tone) and doc/model_sfdr_frequency.png (worst in-band SFDR over the
+Generates doc/model_spectrum.png (output spectrum with DWA on and with DWA off, each at
+its worst draw, in-band tone) and doc/model_sfdr_frequency.png (worst in-band SFDR over the
 mismatch draws against input frequency around fs/3, DWA on and off) from a
 parameter set given as a JSON file. Needs matplotlib, which CI does not install.
 """
@@ -37,22 +37,24 @@ def convert_both(params, draw, signal_bin, seed):
             for enable in (True, False)]
 
 
-def plot_spectrum(params, draws, seed, path):
-    print("finding the worst draw of the in-band tone")
-    figures = model.evaluate(params, draws=draws, seed=seed)
-    worst = figures["sfdr_inband_worst_draw"]
-    full = model.draw_mismatch(params, np.random.default_rng(seed), count=draws)
-    on, off = (codes[worst] for codes in convert_both(params, full, model.INBAND_BIN, seed))
-
+def plot_spectrum(params, draws, seed, path, label):
+    print("finding the worst draw of the in-band tone, DWA on and off")
     band = model.band_bins()
+    full = model.draw_mismatch(params, np.random.default_rng(seed), count=draws)
+    on, off = convert_both(params, full, model.INBAND_BIN, seed)
+    worst_on = int(model.sfdr_db(on, model.INBAND_BIN, band).argmin())
+    worst_off = int(model.sfdr_db(off, model.INBAND_BIN, band).argmin())
+
     length = model.FFT_LENGTH
     frequency = np.arange(length // 2 + 1) / length
     figure, panels = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE, dpi=DPI)
-    for axes, codes, label, colour in ((panels[0], on, "DWA on", "tab:blue"), (panels[1], off, "DWA off", "tab:gray")):
+    cases = ((panels[0], on[worst_on], f"DWA on, draw {worst_on}", "tab:blue"),
+             (panels[1], off[worst_off], f"DWA off, draw {worst_off}", "tab:gray"))
+    for axes, codes, name, colour in cases:
         power = model.power_spectrum(codes) / full_scale_power(length)
         sfdr = model.sfdr_db(codes, model.INBAND_BIN, band)
         axes.plot(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-20)), lw=0.5, color=colour,
-                  label=f"{label}, in-band SFDR {sfdr:.1f} dB")
+                  label=f"{name}, in-band SFDR {sfdr:.1f} dB")
         axes.axvspan(band[0] / length, band[-1] / length, color="tab:orange", alpha=0.15)
         axes.set_ylim(-130, 5)
         axes.set_ylabel("power (dBFS)")
@@ -60,15 +62,15 @@ def plot_spectrum(params, draws, seed, path):
         axes.grid(alpha=0.3)
     panels[1].set_xlim(0, 0.5)
     panels[1].set_xlabel("frequency / fs (band fs/3 ± fs/32 shaded)")
-    panels[0].set_title(f"Model, worst of {draws} draws (draw {worst}), tone at bin {model.INBAND_BIN} of {length}",
-                        fontsize=10)
+    panels[0].set_title(f"Model, worst in-band SFDR of {draws} draws with DWA on and with DWA off, tone at bin "
+                        f"{model.INBAND_BIN} of {length}" + (f"\n{label}" if label else ""), fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     print(f"wrote {path}")
 
 
-def plot_sfdr_frequency(params, draws, seed, points, path):
+def plot_sfdr_frequency(params, draws, seed, points, path, label):
     band = model.band_bins()
     odd = band[band % 2 == 1]
     signal_bins = np.unique(odd[np.round(np.linspace(0, len(odd) - 1, points)).astype(int)])
@@ -88,7 +90,7 @@ def plot_sfdr_frequency(params, draws, seed, points, path):
     axes.axvline(1 / 3, color="tab:orange", lw=0.8)
     axes.set_xlabel("input frequency / fs")
     axes.set_ylabel(f"worst in-band SFDR of {draws} draws (dB)")
-    axes.set_title("Model, every error present, band fs/3 ± fs/32")
+    axes.set_title("Model, every error present, band fs/3 ± fs/32" + (f"\n{label}" if label else ""), fontsize=10)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -104,13 +106,15 @@ def main():
     parser.add_argument("--draws", type=int, default=200)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--points", type=int, default=21, help="input frequencies across the band")
+    parser.add_argument("--label", default="", help="where the parameters come from, added to the titles")
     arguments = parser.parse_args()
 
     params = model.Parameters.load(arguments.parameters)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    plot_spectrum(params, arguments.draws, arguments.seed, out / "model_spectrum.png")
-    plot_sfdr_frequency(params, arguments.draws, arguments.seed, arguments.points, out / "model_sfdr_frequency.png")
+    plot_spectrum(params, arguments.draws, arguments.seed, out / "model_spectrum.png", arguments.label)
+    plot_sfdr_frequency(params, arguments.draws, arguments.seed, arguments.points, out / "model_sfdr_frequency.png",
+                        arguments.label)
 
 
 if __name__ == "__main__":

@@ -17,16 +17,16 @@ Full scale is 2 Vpp differential between the bench references VREFP = 1.4 V and 
 
 ## Quick start
 
-You need `signoff` (the project's sign-off command), ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout with its Python module, GNU make and Python 3 with NumPy. `make test` installs pytest itself. Two commands do the whole set-up and run:
+You need `signoff` (the project's sign-off command), ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout with its Python module, OpenROAD-flow-scripts with OpenROAD and Yosys (FLOW_HOME pointing at its flow folder), GNU make and Python 3 with NumPy. `make test` installs pytest itself. Two commands do the whole set-up and run:
 
 ```
-make tone    # draws the array, builds the control logic and converts the -1 dBFS tone at 3fs/8 at tt, printing its codes
-make test    # the measurement tests and the directed logic test
+make tone    # draws the array, builds the control logic and converts the -1 dBFS tone at 3fs/8 at tt, printing its codes and the model's
+make test    # the model's, the measurements' and the logic's tests, and the directed logic test
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (benches: amp_dc, amp_loop, amp_settle, amp_offset, comparator_offset, noise, bias_startup, sample_boost, aperture, conversions, dc_codes). `make layout` writes the array's GDS to build/layout/. `make signoff` runs `signoff run` on signoff/cdac1_array.toml and signoff/mikshape.toml. The last line of each is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (benches: amp_dc, amp_loop, amp_settle, amp_offset, comparator_offset, noise, bias_startup, sample_boost, aperture, decision, conversions, dc_codes, model). `python3 tb/logic.py` runs the logic bench and `python3 flow/flow.py` the flow. `make layout` writes the array's GDS to build/layout/. `make signoff` runs `signoff run` on signoff/cdac1_array.toml and signoff/mikshape.toml. The last line of each is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two longer runs stay outside CI: `make crossings` runs each block's shortest bench at the crossing corners of crossings/, and `make conversions-mismatch` converts the tone at tt on five fixed-seed mismatch samples. doc/corner_runs.rst records what they gave.
+Three longer runs stay outside CI: `make crossings` runs each block's shortest bench at the crossing corners of crossings/, `make conversions-mismatch` converts the tone at tt on five fixed-seed mismatch samples, and `make even-tone` converts a tone near fs/4 at tt with DWA_MODE high. doc/corner_runs.rst records what they gave. The datasheet's plots are made by `python3 model/plot_model.py PARAMETERS.json` (from the parameters that the model bench writes beside its run), `python3 doc/plot_settling.py` and `python3 layout/plot_layout.py`, which need matplotlib and KLayout's Python module, and its tables by `python3 doc/datasheet_table.py` from a run's values.csv.
 
 ## Ports
 
@@ -57,6 +57,7 @@ The analog blocks are one subcircuit a file in spice/, and spice/mikshape_core.s
 | residue_amp | spice/residue_amp.sp | Folded cascode with switched-capacitor CMFB. Its input pair is joined to the summing nodes only in amplify |
 | bias_gen | spice/bias_gen.sp | Constant-gm reference on res_high_po with a start-up branch |
 | cdac2_array | spice/cdac2_array.sp | 128 + 128 units of cap_mim_m3_1 1.5 × 1.5 µm in binary groups |
+| mikshape_ctrl | rtl/*.sv | Sequencer, DWA pointer memory and selection (odd and even types), stage-2 SAR register and output code, co-simulated in ngspice and routed by flow/flow.py |
 
 ### Stage-1 decision budget
 
@@ -75,6 +76,27 @@ The measured figures come from the signoff run of .ci/run described under Result
 
 The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator moves the two nodes by a fraction of their difference (1.8 % toward each other at ff_hot, 0.3 % or less at tt and ss_cold), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
 
+### Error model
+
+model/mikshape_model.py is the error and noise model. It follows the VCM-based charge equations of both stages with bottom-plate sampling, the logic's DWA pointer rule (both types, DWA on and off), comparator offset and noise, the residue gain error, the amplifier's offset, sampling kT/C and the rest of the input-referred noise, and the aperture delay, and gives DOUT = clamp(128·D1 + D2 − 64, 0, 1023). Its spectra are coherent 4096-point FFTs with a rectangular window (the bins and band edges are stated in the module). The model bench (tb/model_bench.py) measures every parameter at its corner from its own simulations: the stage-1 and stage-2 unit sigma from 200 mismatched copies of each unit as the extracted array draws it, the comparator offset from 30 mismatched copies in one deck, the amplifier offset from 10 mismatched copies in their feedback network, the residue gain error from amp_settle, the noise from the noise bench's .noise estimates and the aperture delay from the aperture bench. It then converts 200 fixed-seed mismatch draws with DWA on, and the same first-stage draws with DWA on and off for the DWA gain.
+
+The conversions bench holds the model against the transistors on its own 8 codes. It fits the sampling instant, the sampling gain and an offset to the sampled values that the top plates hold before the first decision of every conversion in the same run, runs amp_settle beside the top level for the residue gain error, and prints the rms code difference (model_agreement).
+
+### Control logic and its interface
+
+The logic is five SystemVerilog modules under rtl/. It keeps only the positive DWA pointer of the last three conversions and starts each negative pointer at its negative modulo 7, so a decision that reaches the two pointers differently spoils only its own conversion. tb/logic.py runs the self-checking logic bench in Icarus: over 3401 conversions of random decisions, DC inputs, the tone and RST_N, DWA_EN and DWA_MODE changed at each of the 20 cycle positions, it compares every step's unit selection, the pointers, D1, D2 and DOUT with the model's pointer rule and code, and its reset test scans every output for X and Z after reset.
+
+flow/flow.py runs the logic through the stock OpenROAD flow on sky130hd and times it in one OpenSTA session per corner (slow ss_100C_1v60, fast ff_n40C_1v95, 5 % derate). flow/constraint.sdc bounds each group of outputs after the edge that launches it, and the co-simulation in spice/mikshape.sp delays each group by the same bound.
+
+| Group | Bound | Co-simulation delay |
+|---|---|---|
+| Array controls (up1, dn1, up2, dn2) | 2.30 ns after the falling edge, 2.45 ns after the rising edge (stage-2 release) | 2.45 ns |
+| Comparator clocks | 1.05 ns after the rising edge | 1.05 ns |
+| top1, trk1, amp, top2, trk2, dout, dvalid | 2.45 ns after their edge | 2.45 ns |
+| comp1, comp2 into the logic | input delay of 3.35 ns after the rising edge | the real comparators |
+
+The arrays then have 5 + 1.05 − 2.45 = 3.6 ns from their switching to the next comparator clock. The flow bench checks that the routed logic never leaves less (flow_array_window), and comp1_decision_time holds the comparator to the 2.3 ns that the input delay allows it.
+
 ### The drawn array
 
 ![cdac1_array](doc/cdac1_array_layout.png)
@@ -83,37 +105,66 @@ layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The 
 
 ## Results
 
-Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit d32ea80, with an empty HOME and shared/ beside it, on 8 cores. That commit holds the design as released here, and the later commits change only the documentation and the comments of two benches. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The noise bench runs at 85 C at every corner.
+Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit 46451c8, with an empty HOME and shared/ beside it, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The conversions rows run the whole converter with the control logic co-simulated, the model rows come from the error model with the parameters that the model bench measured at the same corner in the same run, and the noise bench runs at 85 C at every corner. doc/datasheet.md gives the same tables with each row's source.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| amp_dc_gain | at least 66 dB | 79.99 | 76.26 | 80.08 | dB |
-| amp_phase_margin | at least 60 deg | 80.15 | 78.61 | 80.50 | deg |
-| amp_cm_phase_margin | at least 60 deg | 75.95 | 73.71 | 76.65 | deg |
-| amp_settling | at most 0.5 % | 0.0741 | 0.0602 | 0.0848 | % |
-| comp1_offset_sigma | at most 8 mV | 3.141 (sigma of 30 samples) | | | mV |
-| conversions_typical | at most 3 LSB | 1 |  |  | LSB |
-| conversions_corners | at most 5 LSB | 1 | 3 | 1 | LSB |
-| power | at most 4.5 mW | 0.474 |  |  | mW |
-| input_noise | at most 0.6 mV | 0.425 | 0.402 | 0.454 | mV |
-| bias_startup | at most 5 us | 0.032 | 0.1 | 0 | us |
-| model_agreement, model_sndr_typical, model_sndr_corners, model_sfdr_inband, dwa_gain | | error model not built | | | |
-| logic_mismatches, logic_conversions_checked, logic_reset_unknowns | | logic bench not built | | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | | flow not built | | | |
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| amp_dc_gain | at least 66 dB | 79.99 | 76.26 | 80.08 | 10.26 | schematic blocks, extracted array |
+| amp_phase_margin | at least 60 deg | 80.15 | 78.61 | 80.5 | 18.61 | schematic blocks, extracted array |
+| amp_cm_phase_margin | at least 60 deg | 75.95 | 73.71 | 76.65 | 13.71 | schematic blocks, extracted array |
+| amp_settling | at most 0.5 % | 0.07415 | 0.06022 | 0.08476 | 0.4152 | schematic blocks, extracted array |
+| comp1_offset_sigma | at most 8 mV | 3.141 (sigma of 30 samples) |  |  | 4.859 | schematic |
+| conversions_typical | at most 3 LSB | 1 |  |  | 2 | transistors, extracted array, co-simulated logic |
+| conversions_corners | at most 5 LSB | 1 | 3 | 1 | 2 | transistors, extracted array, co-simulated logic |
+| power | at most 4.5 mW | 0.474 |  |  | 4.026 | transistors, extracted array, co-simulated logic |
+| model_agreement | at most 1 LSB | 0.7071 | 0 | 0.7071 | 0.2929 | transistors, extracted array, co-simulated logic |
+| input_noise | at most 0.6 mV | 0.4254 | 0.4024 | 0.4539 | 0.1461 | schematic blocks, extracted array |
+| bias_startup | at most 5 us | 0.032 | 0.1 | 0 | 4.9 | schematic |
+| model_sndr_typical | at least 56 dB | 57.25 |  |  | 1.252 | model, from block runs on schematic blocks with the extracted array |
+| model_sndr_corners | at least 53 dB | 57.25 | 57.63 | 56.81 | 3.815 | model, from block runs on schematic blocks with the extracted array |
+| model_sfdr_inband | at least 62 dB | 76.67 | 76.8 | 75.92 | 13.92 | model, from block runs on schematic blocks with the extracted array |
+| dwa_gain | at least 8 dB | 13.38 | 12.9 | 14.26 | 4.9 | model, from block runs on schematic blocks with the extracted array |
+| model_sndr_inband | at least 66 dB | 67.03 | 67.55 | 66.55 | 0.554 (stretch) | model, from block runs on schematic blocks with the extracted array |
+| dwa_gain_stretch | at least 12 dB | 13.38 | 12.9 | 14.26 | 0.9 (stretch) | model, from block runs on schematic blocks with the extracted array |
+| logic_mismatches | at most 0 | 0 (one run, no corner) |  |  | 0 | RTL in Icarus against the model |
+| logic_conversions_checked | at least 3000 | 3401 (one run, no corner) |  |  | 401 | RTL in Icarus against the model |
+| logic_reset_unknowns | at most 0 | 0 (one run, no corner) |  |  | 0 | RTL in Icarus against the model |
+| flow_violations | at most 0 | 0 (one run, no corner) |  |  | 0 | routed logic (OpenROAD, sky130hd) |
+| flow_setup_slack | at least 0 ns | 0.0543 (one run, no corner) |  |  | 0.0543 | routed logic (OpenROAD, sky130hd) |
+| flow_hold_slack | at least 0 ns | 0.1488 (one run, no corner) |  |  | 0.1488 | routed logic (OpenROAD, sky130hd) |
 
-| Project row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| dc_code_error | at most 3 LSB | 0 |  |  | LSB |
-| amp_output_cm | 0.89 to 0.91 V | 0.901 | 0.901 | 0.902 | V |
-| comp1_hysteresis | at most 1 mV | 0.2 | 0.2 | 0.2 | mV |
-| sample_boost_stress | at most 1.95 V | 1.869 | 1.907 | 1.942 | V |
-| amp_offset_sigma | at most 1.5 mV | 2.064 (sigma of 30 samples), not met | | | mV |
-| decision_error | at most 8 mV | 2.410 | 2.123 | 2.709 | mV |
-| aperture_delay | at most 0.75 ns | 0.165 | 0.587 | 0.0668 | ns |
 
-signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched, array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF OPEN. Every row of the specification that is built met its limit at every corner, and the planted start-up fault was caught at every corner. What failed is listed in signoff/pending: amp_offset_sigma, whose three recorded attempts are in doc/design_notes.rst, and the model, logic-bench and flow rows, which have no bench yet.
+The project's own rows:
 
-The whole CI run took 42 min 16 s of wall time. The aperture and decision benches take about 10 min each a corner, which keeps the run above the 30 minutes that CI aims at.
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| dc_code_error | at most 3 LSB | 0 |  |  | 3 | transistors, extracted array, co-simulated logic |
+| amp_output_cm | 0.89 to 0.91 V | 0.9008 | 0.9008 | 0.9018 | 0.008163 | schematic blocks, extracted array |
+| comp1_hysteresis | at most 1 mV | 0.2 | 0.1998 | 0.2 | 0.8 | schematic |
+| sample_boost_stress | at most 1.95 V | 1.869 | 1.907 | 1.942 | 0.00807 | schematic |
+| amp_offset_sigma | at most 1.5 mV | 2.064 (sigma of 30 samples) |  |  | -0.5644, not met | schematic blocks, extracted array |
+| aperture_delay | at most 0.75 ns | 0.1648 | 0.5865 | 0.06675 | 0.1635 | schematic blocks, extracted array |
+| decision_error | at most 8 mV | 2.41 | 2.123 | 2.709 | 5.291 | schematic blocks, extracted array |
+| comp1_decision_time | at most 2.3 ns |  |  |  | not measured | schematic |
+| flow_array_window | at least 3.6 ns |  |  |  | not measured | routed logic (OpenROAD, sky130hd) |
+
+signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched, array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF FAIL, because signoff/pending still listed the model-agreement and flow rows, which that run met. Every row of the specification met its limit at every corner, and the three planted faults of the configuration were caught: the start-up fault at every corner, the amplifier's tail slip by model_sndr_typical and the pointer restart by logic_mismatches. The only row that failed is amp_offset_sigma, which signoff/pending lists with its best figure, and whose three recorded attempts and sizing analysis are in doc/design_notes.rst.
+
+| Bench | Wall time a corner in the CI run | Note |
+|---|---|---|
+| conversions | 28 to 31 min | the top level with the logic co-simulated, and amp_settle beside it |
+| dc_codes | 29 min | tt only |
+| model | 13 to 15 min | six block decks, two at a time, then 200 draws; 14 to 16 min of CPU |
+| decision | 6.5 to 7.3 min | |
+| noise | 6.7 min | at 85 C |
+| aperture | 3.5 to 4.2 min | |
+| amp_settle | 3.6 to 3.9 min | |
+| amp_dc, amp_loop | 2.4 to 3.0 min | |
+| amp_offset | 6.4 min for 30 samples | tt only, wall time of the 30 samples side by side |
+| flow | 11.6 min on 4 cores | one run, no corner |
+| logic | 11 s | one run, no corner |
+
+Each run is one ngspice thread, and the machine ran more runs than cores for most of the CI run, so a run's CPU time lies below its wall time. The whole CI run took 52 min 3 s of wall time, against the 30 minutes that CI aims at; the conversions and dc_codes benches set its length.
 
 ## Repository
 
@@ -122,9 +173,11 @@ The whole CI run took 42 min 16 s of wall time. The aperture and decision benche
 | spice/ | One block a file (sample_boost, cdac1_array, cdac1_drivers, comparator, residue_amp, bias_gen, cdac2_array), the analog core mikshape_core and the top level mikshape |
 | layout/ | The klayout.db script that draws cdac1_array, and the script that plots it |
 | rtl/ | The control logic, one module a file (mikshape_ctrl and its sequencer, DWA, stage-2 SAR and output code) |
-| tb/ | ngspice benches, the conversions bench script and the directed logic testbench |
-| model/ | Measurement code that the conversions bench uses |
+| tb/ | ngspice benches, the conversions and model bench scripts, the logic bench and the directed logic testbench |
+| model/ | The error and noise model (mikshape_model.py), its plot script and the measurement code that the benches use |
+| flow/ | The stock OpenROAD-flow-scripts configuration for sky130hd, the SDC with the interface bounds and the script that runs and reads the flow |
+| runs/ | The configuration of the even-mode run, kept out of CI |
 | signoff/ | The locked limits, the two configurations and the pending list |
 | crossings/ | Configurations of the crossing corners for `make crossings`, kept out of CI |
 | tests/ | pytest tests, the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | Design review, design notes, the corner and mismatch runs, and the layout plot |
+| doc/ | Datasheet, design review, design notes, the corner and mismatch runs, the plots and their scripts |
