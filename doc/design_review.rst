@@ -11,7 +11,6 @@ them hold on the design as built, and the other four changed it. Each
 row gives the failing case, its severity, the fix now in the design and what covers it.
 The figures in the failing cases are the reviewers' hand calculations on the plan, not
 simulations.
-A part that is not built yet is named as such, and its case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +63,8 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - blocks, false pass
      - The bench prints max(0, t - 1 us) and nothing unless the final current lies within
        25 % of the designed one
-     - bias_startup bench; the planted fault without the start-up device when it is built
+     - bias_startup bench; the planted fault without the start-up device, caught at every
+       corner in the CI run
    * - DR-8
      - Comparator kickback on the summing node during amplify
      - blocks
@@ -97,7 +97,8 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - CI time undercounted
      - costs the 30-minute aim
      - Copies with mismatch in one deck each; model fault aimed at a typical-only row
-     - The CI run time recorded in the README
+     - The CI run's wall time and each long bench's time are recorded in the README (52 min
+       in the CI run of 46451c8, above the aim, set by the conversions and dc_codes benches)
    * - DR-14
      - DWA gain with Cf mismatch drawn is about 12 dB
      - costs the stretch rows
@@ -108,11 +109,10 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
        port delays, so a slow routed logic could leave stage 2 12 mV short of settling while
        every row passes
      - blocks at silicon
-     - Interface budget: comparator decision 2 ns, logic clock to array 1.5 ns, array
-       settling 3.5 ns. The co-simulation applies the 1.5 ns at the logic's outputs (the
-       d_cosim delay); the flow will take it as its output delay
-     - conversions and dc_codes benches with the delay in place; the flow's slack rows when
-       the flow is built
+     - Interface bounds per group of outputs, enforced by flow/constraint.sdc and applied
+       by the co-simulation (R3-7)
+     - conversions and dc_codes benches with the bounds in place; flow_setup_slack,
+       flow_hold_slack and flow_array_window in the CI run
    * - R2-2
      - The settling row can pass on a schematic array while the extracted array adds 1 fF
        between the summing node and Cf's output plate (gain 3.90, 2.4 % residue error)
@@ -170,15 +170,22 @@ A part that is not built yet is named as such, and its case stands in signoff/pe
      - blocks model_agreement at ss_cold
      - The aperture bench measures the delay at every corner; larger top-plate switch
        drivers cut it from 0.62 to 0.54 ns at ss_cold (aperture, signoff sim, before the
-       amplifier's input isolation); the CI run of d32ea80 gives 0.587 ns. The conversions rows keep
-       the switch edge as their reference
-     - aperture_delay (at most 0.75 ns) at every corner in the CI run. The model's part
-       (model_agreement at ss_cold) is not built yet and stands in signoff/pending
+       amplifier's input isolation). The model carries the aperture delay. The conversions
+       bench fits the sampling instant to the values that its own top plates hold and runs
+       the model at that instant; its rows keep the switch edge as their reference
+     - aperture_delay at every corner and model_agreement at every corner in the CI run
+       (0.526 ns fitted and 0 LSB rms at ss_cold, 0.71 LSB rms at tt and ff_hot, CI run of
+       46451c8)
    * - R3-7
      - The routed logic leaves the arrays 1.7 ns less to settle than the co-simulation
      - the conversions rows can pass while the chip gives wrong codes
-     - Not built yet: per-group bounds in the SDC and in the co-simulation
-     - Stands in signoff/pending under the flow rows
+     - One bound for each group of outputs (array controls 2.30 ns after the falling edge
+       and 2.45 ns after the rising edge, comparator clocks 1.05 ns, the other phases and
+       the code 2.45 ns), enforced by flow/constraint.sdc against the edge that launches
+       each port, and applied by the co-simulation as XSPICE buffer delays. The logic
+       computes both outcomes of each decision ahead of it
+     - flow_setup_slack, flow_hold_slack and flow_array_window, and conversions_typical and
+       conversions_corners with the bounds in the co-simulation, in the CI run
    * - R4-1
      - A decision that reaches the positive and negative pointer registers differently near
        the falling edge stores a pair with p + n not 0 modulo 7. In odd mode on the 3fs/8

@@ -7,7 +7,7 @@ CTRL_RTL := \
 	rtl/mikshape_sar2.sv \
 	rtl/mikshape_code.sv \
 	rtl/mikshape_ctrl.sv
-CTRL_TB := tb/ctrl_directed_tb.sv
+CTRL_TB := tb/ctrl_directed_tb.sv tb/ctrl_dut.svh
 IVERILOG ?= iverilog
 VVP ?= vvp
 
@@ -21,7 +21,7 @@ $(CTRL_BUILD)/mikshape_ctrl.vvp: $(CTRL_RTL)
 
 $(CTRL_BUILD)/ctrl_directed_tb.vvp: $(CTRL_RTL) $(CTRL_TB)
 	@mkdir -p $(CTRL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s ctrl_directed_tb -o $@ $(CTRL_RTL) $(CTRL_TB)
+	$(IVERILOG) -g2012 -Wall -Itb -s ctrl_directed_tb -o $@ $(CTRL_RTL) tb/ctrl_directed_tb.sv
 
 # vvp exits with 0 whatever the test found, so the summary line decides.
 ctrl-test: $(CTRL_BUILD)/ctrl_directed_tb.vvp

@@ -367,7 +367,8 @@ def run(command, folder, name):
 
 def build(folder, top, harness):
     target = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(target)] + RTL + [harness], folder, f"{top}_build")
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"), "-s", top, "-o", str(target)] + RTL + [harness],
+        folder, f"{top}_build")
     return target
 
 

@@ -78,7 +78,7 @@ The decision bench reads the summing nodes 100 ps ahead of each comparator edge.
 
 ### Error model
 
-model/mikshape_model.py is the error and noise model. It follows the VCM-based charge equations of both stages with bottom-plate sampling, the logic's DWA pointer rule (both types, DWA on and off), comparator offset and noise, the residue gain error, the amplifier's offset, sampling kT/C and the rest of the input-referred noise, and the aperture delay, and gives DOUT = clamp(128·D1 + D2 − 64, 0, 1023). Its spectra are coherent 4096-point FFTs with a rectangular window (the bins and band edges are stated in the module). The model bench (tb/model_bench.py) measures every parameter at its corner from its own simulations: the stage-1 and stage-2 unit sigma from 200 mismatched copies of each unit as the extracted array draws it, the comparator offset from 30 mismatched copies in one deck, the amplifier offset from 10 mismatched copies in their feedback network, the residue gain error from amp_settle, the noise from the noise bench's .noise estimates and the aperture delay from the aperture bench. It then converts 200 fixed-seed mismatch draws with DWA on, and the same first-stage draws with DWA on and off for the DWA gain.
+model/mikshape_model.py is the error and noise model. It follows the VCM-based charge equations of both stages with bottom-plate sampling, the logic's DWA pointer rule (both types, DWA on and off), comparator offset and noise, the residue gain error, the amplifier's offset, sampling kT/C and the rest of the input-referred noise, and the aperture delay, and gives DOUT = clamp(128·D1 + D2 − 64, 0, 1023). Its spectra are coherent 4096-point FFTs with a rectangular window (the bins and band edges are stated in the module). The model bench (tb/model_bench.py) measures every parameter at its corner from its own simulations: the stage-1 unit sigma from 200 mismatched copies of the unit as the extracted array draws it and the stage-2 unit sigma likewise from its schematic, the comparator offset from 30 mismatched copies in one deck, the amplifier offset from 10 mismatched copies in their feedback network, the residue gain error from amp_settle, the noise from the noise bench's .noise estimates and the aperture delay from the aperture bench. It then converts 200 fixed-seed mismatch draws with DWA on, and the same first-stage draws with DWA on and off for the DWA gain.
 
 The conversions bench holds the model against the transistors on its own 8 codes. It fits the sampling instant, the sampling gain and an offset to the sampled values that the top plates hold before the first decision of every conversion in the same run, runs amp_settle beside the top level for the residue gain error, and prints the rms code difference (model_agreement).
 

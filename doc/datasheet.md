@@ -71,7 +71,7 @@ The control logic is routed by the stock OpenROAD flow on sky130hd, and flow/con
 | DOUT, DVALID | 2.45 ns after the rising edge | 2.45 ns |
 | Comparator decisions into the logic | input delay of 3.35 ns (1.05 ns clock and 2.3 ns decision) | the real comparators |
 
-Each array therefore has 5 + 1.05 − 2.45 = 3.6 ns from its switching to the next comparator clock.
+Each array therefore has 5 + 1.05 − 2.45 = 3.6 ns from its switching to the next comparator clock in the co-simulation. The flow bench measures the same window on the routed logic, from the latest array control to the earliest comparator clock at its slow and fast corners, and the row flow_array_window holds it to at least 3.6 ns. The row comp1_decision_time holds the comparator to the 2.3 ns that the logic's input delay allows it.
 
 ## Results
 
