@@ -49,7 +49,7 @@ module ctrl_directed_tb;
   int          source       = SOURCE_TABLE;
   int          source_index = 0;
   real         dc_level     = 0.0;
-  int unsigned seed         = 32'd20240611;
+  int unsigned seed         = 32'd1;
   real         table_input [0:2] = '{0.3, 0.6, -0.3};
   real         held1        = 0.0;
   real         held2        = 0.0;

@@ -21,7 +21,7 @@ RTL = ["rtl/mikshape_sequencer.sv", "rtl/mikshape_dwa.sv", "rtl/mikshape_sar2.sv
        "rtl/mikshape_code.sv", "rtl/mikshape_ctrl.sv"]
 CYCLES = 20
 SAMPLE = 5
-SEED = 20240611
+SEED = 1
 
 # Cycle offsets from the stage-1 sampling edge (line k of a conversion)
 STEP_LINES = (1, 2, 3)

@@ -84,7 +84,7 @@ The conversions bench holds the model against the transistors on its own 8 codes
 
 ### Control logic and its interface
 
-The logic is five SystemVerilog modules under rtl/. It keeps only the positive DWA pointer of the last three conversions and starts each negative pointer at its negative modulo 7, so a decision that reaches the two pointers differently spoils only its own conversion. tb/logic.py runs the self-checking logic bench in Icarus: over 3401 conversions of random decisions, DC inputs, the tone and RST_N, DWA_EN and DWA_MODE changed at each of the 20 cycle positions, it compares every step's unit selection, the pointers, D1, D2 and DOUT with the model's pointer rule and code, and its reset test scans every output for X and Z after reset.
+The logic is five SystemVerilog modules under rtl/. It keeps only the positive DWA pointer of the last three conversions and starts each negative pointer at its negative modulo 7, so a decision that reaches the two pointers differently spoils only its own conversion. tb/logic.py runs the self-checking logic bench in Icarus: over 3403 conversions of random decisions, DC inputs, the tone and RST_N, DWA_EN and DWA_MODE changed at each of the 20 cycle positions, it compares every step's unit selection, the pointers, D1, D2 and DOUT with the model's pointer rule and code, and its reset test scans every output for X and Z after reset.
 
 flow/flow.py runs the logic through the stock OpenROAD flow on sky130hd and times it in one OpenSTA session per corner (slow ss_100C_1v60, fast ff_n40C_1v95, 5 % derate). flow/constraint.sdc bounds each group of outputs after the edge that launches it, and the co-simulation in spice/mikshape.sp delays each group by the same bound.
 

@@ -128,7 +128,7 @@ The project's own rows:
 
 amp_offset_sigma misses its own 1.5 mV row, and doc/design_notes.rst records the three fixes that were tried and why no size of the input pair reaches it. The stage-1 decision budget in the README still closes at 29.9 of the 50 mV that the redundancy absorbs, and the model draws the measured offset. model_sndr_inband and dwa_gain_stretch are stretch rows and gate nothing.
 
-The run also signed off the drawn array (signoff/cdac1_array.toml): DRC clean in KLayout's and Magic's rules, LVS matched by netgen, and the array's own step row met at every corner. Four planted faults were caught: a start-up device left out of bias_gen (bias_startup prints no figure at every corner), an input-pair tail at a quarter of its size (model_sndr_typical falls to 44.3 dB), a layout slip in the array script (LVS), and a pointer memory that restarts from conversion i − 1 (the logic bench reports 2008 mismatches).
+The run also signed off the drawn array (signoff/cdac1_array.toml): DRC clean in KLayout's and Magic's rules, LVS matched by netgen, and the array's own step row met at every corner. Four planted faults were caught: a start-up device left out of bias_gen (bias_startup prints no figure at every corner), an input-pair tail at a quarter of its size (model_sndr_typical falls to 44.3 dB), a layout slip in the array script (LVS), and a pointer memory that restarts from conversion i − 1 (the logic bench reports 2401 mismatches).
 
 ## Curves
 
