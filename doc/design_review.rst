@@ -97,8 +97,8 @@ simulations.
      - CI time undercounted
      - costs the 30-minute aim
      - Copies with mismatch in one deck each; model fault aimed at a typical-only row
-     - The CI run's wall time and each long bench's time are recorded in the README (52 min
-       in the CI run of 46451c8, above the aim, set by the conversions and dc_codes benches)
+     - The CI run's wall time and each long bench's time are recorded in the README (52 min 3 s
+       in the CI run of 6303c10, above the aim, set by the conversions and dc_codes benches)
    * - DR-14
      - DWA gain with Cf mismatch drawn is about 12 dB
      - costs the stretch rows
@@ -175,7 +175,7 @@ simulations.
        the model at that instant; its rows keep the switch edge as their reference
      - aperture_delay at every corner and model_agreement at every corner in the CI run
        (0.526 ns fitted and 0 LSB rms at ss_cold, 0.71 LSB rms at tt and ff_hot, CI run of
-       46451c8)
+       6303c10)
    * - R3-7
      - The routed logic leaves the arrays 1.7 ns less to settle than the co-simulation
      - the conversions rows can pass while the chip gives wrong codes
@@ -216,8 +216,8 @@ simulations.
      - The flow bench measures, at its slow and fast corners, the time from the latest
        array control to the earliest comparator clock, held by the row flow_array_window
        (at least 3.6 ns)
-     - flow_array_window in the CI run (3.647 ns at slow and 4.507 ns at fast in a run of the
-       flow bench on the same RTL before it)
+     - flow_array_window in the CI run of 6303c10 (3.647 ns, the slow corner's; 4.507 ns at
+       fast in a run of the flow bench on the same RTL)
    * - R4-5
      - Clock-level false paths between the two edges could drop the comparator-to-register
        paths

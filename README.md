@@ -105,7 +105,7 @@ layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The 
 
 ## Results
 
-Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit 46451c8, with an empty HOME and shared/ beside it, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The conversions rows run the whole converter with the control logic co-simulated, the model rows come from the error model with the parameters that the model bench measured at the same corner in the same run, and the noise bench runs at 85 C at every corner. doc/datasheet.md gives the same tables with each row's source.
+Every figure in the tables comes from the signoff run of .ci/run on a clean clone of commit 6303c10, with an empty HOME and shared/ beside it, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The analog blocks are their schematics and the first-stage array is its Magic extraction in every bench that loads it (signoff's table calls such rows met on the schematic, and each run's cells.spice says that the array was extracted by Magic). The conversions rows run the whole converter with the control logic co-simulated, the model rows come from the error model with the parameters that the model bench measured at the same corner in the same run, and the noise bench runs at 85 C at every corner. doc/datasheet.md gives the same tables with each row's source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin | Source |
 |---|---|---|---|---|---|---|
@@ -130,8 +130,8 @@ Every figure in the tables comes from the signoff run of .ci/run on a clean clon
 | logic_conversions_checked | at least 3000 | 3401 (one run, no corner) |  |  | 401 | RTL in Icarus against the model |
 | logic_reset_unknowns | at most 0 | 0 (one run, no corner) |  |  | 0 | RTL in Icarus against the model |
 | flow_violations | at most 0 | 0 (one run, no corner) |  |  | 0 | routed logic (OpenROAD, sky130hd) |
-| flow_setup_slack | at least 0 ns | 0.0543 (one run, no corner) |  |  | 0.0543 | routed logic (OpenROAD, sky130hd) |
-| flow_hold_slack | at least 0 ns | 0.1488 (one run, no corner) |  |  | 0.1488 | routed logic (OpenROAD, sky130hd) |
+| flow_setup_slack | at least 0 ns | 0.0576 (one run, no corner) |  |  | 0.0576 | routed logic (OpenROAD, sky130hd) |
+| flow_hold_slack | at least 0 ns | 0.1376 (one run, no corner) |  |  | 0.1376 | routed logic (OpenROAD, sky130hd) |
 
 
 The project's own rows:
@@ -145,26 +145,28 @@ The project's own rows:
 | amp_offset_sigma | at most 1.5 mV | 2.064 (sigma of 30 samples) |  |  | -0.5644, not met | schematic blocks, extracted array |
 | aperture_delay | at most 0.75 ns | 0.1648 | 0.5865 | 0.06675 | 0.1635 | schematic blocks, extracted array |
 | decision_error | at most 8 mV | 2.41 | 2.123 | 2.709 | 5.291 | schematic blocks, extracted array |
-| comp1_decision_time | at most 2.3 ns |  |  |  | not measured | schematic |
-| flow_array_window | at least 3.6 ns |  |  |  | not measured | routed logic (OpenROAD, sky130hd) |
+| comp1_decision_time | at most 2.3 ns | 0.5518 | 0.7738 | 0.4377 | 1.526 | schematic |
+| flow_array_window | at least 3.6 ns | 3.647 (one run, no corner) |  |  | 0.0469 | routed logic (OpenROAD, sky130hd) |
 
-signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched, array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF FAIL, because signoff/pending still listed the model-agreement and flow rows, which that run met. Every row of the specification met its limit at every corner, and the three planted faults of the configuration were caught: the start-up fault at every corner, the amplifier's tail slip by model_sndr_typical and the pointer restart by logic_mismatches. The only row that failed is amp_offset_sigma, which signoff/pending lists with its best figure, and whose three recorded attempts and sizing analysis are in doc/design_notes.rst.
+The logic benches' seeds changed after that run (commit 90c27cc), so the logic bench on the released code checks 3403 conversions, with no mismatch and no unknown output after reset, and the planted pointer fault gives it 2401 mismatches (python3 tb/logic.py on that commit). Nothing else changed any figure.
+
+signoff/cdac1_array.toml ended SIGNOFF PASS in the same run: DRC clean in KLayout's and Magic's rules, LVS matched, array_steps 0.050, 0.042 and 0.059 % at tt, ss_cold and ff_hot against 0.1 %, and the planted layout fault caught by LVS. signoff/mikshape.toml ended SIGNOFF OPEN. Every row of the specification met its limit at every corner, and the three planted faults of the configuration were caught: the start-up fault at every corner, the amplifier's tail slip by model_sndr_typical and the pointer restart by logic_mismatches. The only row that failed is amp_offset_sigma, which signoff/pending lists with its best figure, and whose three recorded attempts and sizing analysis are in doc/design_notes.rst.
 
 | Bench | Wall time a corner in the CI run | Note |
 |---|---|---|
-| conversions | 28 to 31 min | the top level with the logic co-simulated, and amp_settle beside it |
+| conversions | 31 to 32 min | the top level with the logic co-simulated, and amp_settle beside it |
 | dc_codes | 29 min | tt only |
-| model | 13 to 15 min | six block decks, two at a time, then 200 draws; 14 to 16 min of CPU |
-| decision | 6.5 to 7.3 min | |
-| noise | 6.7 min | at 85 C |
-| aperture | 3.5 to 4.2 min | |
-| amp_settle | 3.6 to 3.9 min | |
-| amp_dc, amp_loop | 2.4 to 3.0 min | |
-| amp_offset | 6.4 min for 30 samples | tt only, wall time of the 30 samples side by side |
-| flow | 11.6 min on 4 cores | one run, no corner |
+| model | 15.5 to 17 min | six block decks, two at a time, then 200 draws; 20 to 22 min of CPU |
+| noise | 5.8 to 7.9 min | at 85 C |
+| decision | 5.6 to 6.1 min | |
+| aperture | 2.7 to 3.0 min | |
+| amp_settle | 2.6 to 2.7 min | |
+| amp_dc, amp_loop | 1.5 to 1.8 min | |
+| amp_offset | 7.5 min for 30 samples | tt only, the 30 samples side by side |
+| flow | 11.1 min on 4 cores | one run, no corner |
 | logic | 11 s | one run, no corner |
 
-Each run is one ngspice thread, and the machine ran more runs than cores for most of the CI run, so a run's CPU time lies below its wall time. The whole CI run took 52 min 3 s of wall time, against the 30 minutes that CI aims at; the conversions and dc_codes benches set its length.
+Every ngspice run uses one thread, and the CI run kept more runs going than the 8 cores, so the wall times above run long against a quiet machine (the model bench took 13 min of CPU at tt alone). The whole CI run took 52 min 3 s of wall time, against the 30 minutes that CI aims at. The conversions and dc_codes benches set its length.
 
 ## Repository
 

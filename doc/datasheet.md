@@ -75,7 +75,7 @@ Each array therefore has 5 + 1.05 − 2.45 = 3.6 ns from its switching to the ne
 
 ## Results
 
-Every figure in the tables below comes from the signoff run of .ci/run on a clean clone of commit 46451c8, with an empty HOME, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The sources are these:
+Every figure in the tables below comes from the signoff run of .ci/run on a clean clone of commit 6303c10, with an empty HOME, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The sources are these:
 
 - Schematic: the block's hand-written SPICE, with junction areas and estimated wire loads.
 - Schematic blocks with the extracted array: the benches that load cdac1_array simulate Magic's capacitance extraction of the drawn array, and every other block is its schematic.
@@ -108,8 +108,8 @@ The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, −40 C, resistors an
 | logic_conversions_checked | at least 3000 | 3401 (one run, no corner) |  |  | 401 | RTL in Icarus against the model |
 | logic_reset_unknowns | at most 0 | 0 (one run, no corner) |  |  | 0 | RTL in Icarus against the model |
 | flow_violations | at most 0 | 0 (one run, no corner) |  |  | 0 | routed logic (OpenROAD, sky130hd) |
-| flow_setup_slack | at least 0 ns | 0.0543 (one run, no corner) |  |  | 0.0543 | routed logic (OpenROAD, sky130hd) |
-| flow_hold_slack | at least 0 ns | 0.1488 (one run, no corner) |  |  | 0.1488 | routed logic (OpenROAD, sky130hd) |
+| flow_setup_slack | at least 0 ns | 0.0576 (one run, no corner) |  |  | 0.0576 | routed logic (OpenROAD, sky130hd) |
+| flow_hold_slack | at least 0 ns | 0.1376 (one run, no corner) |  |  | 0.1376 | routed logic (OpenROAD, sky130hd) |
 
 
 The project's own rows:
@@ -123,12 +123,14 @@ The project's own rows:
 | amp_offset_sigma | at most 1.5 mV | 2.064 (sigma of 30 samples) |  |  | -0.5644, not met | schematic blocks, extracted array |
 | aperture_delay | at most 0.75 ns | 0.1648 | 0.5865 | 0.06675 | 0.1635 | schematic blocks, extracted array |
 | decision_error | at most 8 mV | 2.41 | 2.123 | 2.709 | 5.291 | schematic blocks, extracted array |
-| comp1_decision_time | at most 2.3 ns |  |  |  | not measured | schematic |
-| flow_array_window | at least 3.6 ns |  |  |  | not measured | routed logic (OpenROAD, sky130hd) |
+| comp1_decision_time | at most 2.3 ns | 0.5518 | 0.7738 | 0.4377 | 1.526 | schematic |
+| flow_array_window | at least 3.6 ns | 3.647 (one run, no corner) |  |  | 0.0469 | routed logic (OpenROAD, sky130hd) |
+
+The logic benches' seeds changed after that run (commit 90c27cc), so the logic bench on the released code checks 3403 conversions, with no mismatch and no unknown output after reset (python3 tb/logic.py on that commit). Nothing else changed any figure.
 
 amp_offset_sigma misses its own 1.5 mV row, and doc/design_notes.rst records the three fixes that were tried and why no size of the input pair reaches it. The stage-1 decision budget in the README still closes at 29.9 of the 50 mV that the redundancy absorbs, and the model draws the measured offset. model_sndr_inband and dwa_gain_stretch are stretch rows and gate nothing.
 
-The run also signed off the drawn array (signoff/cdac1_array.toml): DRC clean in KLayout's and Magic's rules, LVS matched by netgen, and the array's own step row met at every corner. Four planted faults were caught: a start-up device left out of bias_gen (bias_startup prints no figure at every corner), an input-pair tail at a quarter of its size (model_sndr_typical falls to 44.3 dB), a layout slip in the array script (LVS), and a pointer memory that restarts from conversion i − 1 (the logic bench reports 2401 mismatches).
+The run also signed off the drawn array (signoff/cdac1_array.toml): DRC clean in KLayout's and Magic's rules, LVS matched by netgen, and the array's own step row met at every corner. Four planted faults were caught: a start-up device left out of bias_gen (bias_startup prints no figure at every corner), an input-pair tail at a quarter of its size (model_sndr_typical falls to 44.3 dB), a layout slip in the array script (LVS), and a pointer memory that restarts from conversion i − 1 (the logic bench reported 2008 mismatches in that run, and 2401 with the later seed).
 
 ## Curves
 
@@ -153,8 +155,8 @@ The drawn first-stage array, 56.80 × 52.40 µm, with its 8 + 8 input units and 
 | Part | Power at tt | Source |
 |---|---|---|
 | Analog core, from VDD and the three references over the 8 tone conversions | 0.474 mW | transistors (conversions, tt) |
-| Control logic at 100 MHz with the flow's default activity | 0.935 mW | flow's power report at the typical Liberty corner |
-| In all | 1.41 mW | |
+| Control logic at 100 MHz with the flow's default activity | 0.868 mW | flow's power report at the typical Liberty corner |
+| In all | 1.34 mW | |
 
 The power row of the specification (at most 4.5 mW) judges the transistors. The logic's figure comes from the flow's power report with default switching activity, not from a simulation of its real activity.
 
