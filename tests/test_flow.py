@@ -21,7 +21,8 @@ ANTENNA = "detailedroute__antenna__violating__nets"
 
 @pytest.fixture(scope="module")
 def slow_log():
-    return (CASES / "flow_sta_slow.log").read_text()
+    # Written by the slow-corner STA session of flow/flow.py on the routed logic
+    return (CASES / "flow_sta_slow_record.txt").read_text()
 
 
 def route_folder(tmp_path, metrics):

@@ -17,7 +17,8 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture(scope="module")
 def recorded():
     lines = logic.read_stimulus((CASES / "logic_stimulus.txt").read_text())
-    text = (CASES / "logic_good.log").read_text()
+    # Written by the logic bench's harness (tb/logic_tb.sv) from logic_stimulus.txt
+    text = (CASES / "logic_rtl_record.txt").read_text()
     return lines, text
 
 
