@@ -298,6 +298,17 @@ Decision path of the pointer logic
   The routed logic leaves 0.30 to 0.39 ns of slack on these paths (flow bench, slow
   corner, extracted layout).
 
+Pointer pair spoiled by a split decision
+  The logic stored both pointers of each conversion. A stage-1 decision that changes
+  within the falling-edge registers' setup window, as a comparator near its balance point
+  can, may be taken one way by the positive pointer and the other way by the negative one.
+  The stored pair then no longer sums to 0 modulo 7, and in odd mode on the 3fs/8 tone a
+  unit is driven both ways in 10 of the next 58 conversions until reset (a hand-worked
+  case of the review of the changed plan, R4-1). Only the positive pointer is stored now,
+  and each conversion's negative pointer starts at its negative modulo 7, so such a
+  decision spoils only its own conversion. The logic bench gives 0 mismatches against the
+  model on the changed memory (logic bench, RTL in Icarus).
+
 Stage-2 release on the rising edge
   up2 and dn2 are the stage-2 SAR registers gated by a rising-edge register that releases
   the array at rising edge 8, so their group has two bounds in flow/constraint.sdc (2.30 ns

@@ -204,10 +204,7 @@ def agreement(waves, vdd, edges, pairs, first, vdiff, settle_log, env, even):
           f"gain {gain:.4f}, offset {offset * 1e3:.2f} mV, residual {residual * 1e3:.3f} mV over {len(taken)} samples")
 
     # Stage 2's attenuation moves no code while the comparators have no offset, so it stays at 1
-    netlist = env["SIGNOFF_NETLIST"]
-    caps = model_bench.unit_caps(model_bench.run_deck("caps", model_bench.caps_deck(
-        env, model_bench.unit_geometry(netlist, "cdac1_array", "TOPP"),
-        model_bench.unit_geometry(netlist, "cdac2_group", "TOP")), env))
+    caps = model_bench.unit_caps(model_bench.run_deck("caps", model_bench.unit_deck(env), env))
     residue_error = model_bench.residue_gain_error(model_bench.figures(settle_log))
     parameters = model_bench.corner_parameters(**caps, gain1=gain, gain2=1.0, residue_error=residue_error,
                                                aperture=aperture)

@@ -376,17 +376,20 @@ def corner_parameters(unit, unit_sigma, unit2, unit2_sigma, gain1, gain2, residu
         vrefp=1.4, vrefn=0.4, vcm=0.9)
 
 
-def measure_blocks(env):
+def unit_deck(env):
+    """The caps deck with both stages' units as the run's netlist draws them."""
     netlist = env["SIGNOFF_NETLIST"]
-    stage1 = unit_geometry(netlist, "cdac1_array", "TOPP")
-    stage2 = unit_geometry(netlist, "cdac2_group", "TOP")
+    return caps_deck(env, unit_geometry(netlist, "cdac1_array", "TOPP"), unit_geometry(netlist, "cdac2_group", "TOP"))
+
+
+def measure_blocks(env):
     decks = [
         ("comparators", comparator_deck(env)),
         ("amplifiers", amplifier_deck(env)),
         ("settle", settle_deck(env)),
         ("noise", project_deck("noise.sp", env)),
         ("aperture", project_deck("aperture.sp", env)),
-        ("caps", caps_deck(env, stage1, stage2)),
+        ("caps", unit_deck(env)),
     ]
     # Two decks at a time, longest first
     logs = {}
