@@ -1,16 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the
-requirements and the plan, worked concrete cases through it and reported the faults that
-they could show. A second reading of the plan later added two cases (R2-1 and R2-2), and
-a reading of the first whole converter added seven more (R3-1 to R3-7). The even DWA
-mode and the per-group interface bounds changed the plan, and a reviewer who had only the
-requirements and the changed plan worked ten cases through them (R4-1 to R4-10); six of
-them hold on the design as built, and the other four changed it. Each
-row gives the failing case, its severity, the fix now in the design and what covers it.
-The figures in the failing cases are the reviewers' hand calculations on the plan, not
-simulations.
+Every case found against the plan and the design stands in the table below with its
+severity, the fix now in the design and the test or run that covers it. DR-1 to DR-14
+come from a reading of the plan against the specification before any circuit existed,
+with concrete cases worked through it by hand. R2-1 and R2-2 come from a second reading of
+the plan, R3-1 to R3-7 from the first whole converter, R4-1 to R4-10 from the even DWA mode
+and the per-group interface bounds, R5-1 to R5-11 from the release and R6-1 to R6-5 from
+the plan's next steps (package, drawn blocks, the amplifier's reset). Unless a row names a
+run, the figures in its failing case are hand calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +25,8 @@ simulations.
      - blocks
      - One convention: c = 1 when top_p > top_n, d_p reacts to c = 0, d_n to c = 1,
        D1 = sum w (1 - c), D2 likewise
-     - dc_codes bench at tt (819 and 358 within 3 LSB); Table 4.1 replay in the directed
-       logic test and the model's tests; the logic bench's DC cases (819 and 358)
+     - dc_codes bench at tt (819 and 358 within 3 LSB); the replay of Table 4.1 of
+       Band Pass Noise-Shaping Dynamic Element Matching for VCM based SAR-Assisted Pipeline ADCs (section 4.1) in the directed logic test and the model's tests; the logic bench's DC cases (819 and 358)
    * - DR-2
      - D1 overwritten before DOUT uses it (447 against 959 on the tone)
      - blocks

@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(MIKSHAPE_ROOT)/flow/constraint.sdc
 
 # Repair at both corners
-LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+LIBERTY_DIR = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -192,11 +192,11 @@ def array_window(text, corner):
 
 
 def main():
-    for name in ("FLOW_HOME", "PDK_ROOT"):
+    for name in ("FLOW_HOME", "PDK_ROOT", "PDK"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
-    liberty = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    liberty = Path(os.environ["PDK_ROOT"]) / os.environ["PDK"] / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     results = WORK / "results" / "sky130hd" / DESIGN / "base"
     logs = WORK / "logs" / "sky130hd" / DESIGN / "base"
     start = time.monotonic()

@@ -1,6 +1,7 @@
 """Measurements on converter waveforms"""
 
 import math
+import re
 
 import numpy as np
 
@@ -157,3 +158,80 @@ def sampling_instant(time, vdiff, edges, held, earliest=-0.5e-9, latest=2.0e-9, 
     if best[1] <= 0:
         raise MeasureError("the fitted sampling gain is not positive")
     return best
+
+
+def log_errors(text):
+    """Lines of a simulator log that report an error."""
+    return [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, flags=re.I)]
+
+
+def span_deviation(time, span, edges, settled):
+    """Largest distance of span from its settled value at the given instants."""
+    if len(edges) == 0:
+        raise MeasureError("no edges to read the span at")
+    readings = np.array([value_at(time, span, edge) for edge in edges])
+    return float(np.max(np.abs(readings - settled)))
+
+
+def edge_delays(time, before, after, level, direction):
+    """Delay from each crossing of before to the next crossing of after in the same direction."""
+    starts = crossings(time, before, level, direction)
+    ends = crossings(time, after, level, direction)
+    delays = []
+    for start in starts:
+        later = ends[ends >= start]
+        if len(later) == 0:
+            break
+        delays.append(later[0] - start)
+    if not delays:
+        raise MeasureError("no edge passed through")
+    return np.array(delays)
+
+
+def terminal_pairs(netlist, cell):
+    """Every pair of nodes that some MOS device of the cell spans, drain, gate, source and body."""
+    lines = []
+    inside = False
+    for raw in netlist.splitlines():
+        line = raw.split("$")[0].rstrip()
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if not inside or fields[0].startswith("*"):
+            continue
+        if fields[0] == "+" and lines:
+            lines[-1] += fields[1:]
+        elif fields[0].startswith("+") and lines:
+            lines[-1] += [fields[0][1:]] + fields[1:]
+        else:
+            lines.append(fields)
+    pairs = set()
+    for fields in lines:
+        if fields[0][0].upper() != "X" or len(fields) < 6 or "fet" not in fields[5]:
+            continue
+        terminals = sorted(set(node.upper() for node in fields[1:5]))
+        for index, first in enumerate(terminals):
+            for second in terminals[index + 1:]:
+                pairs.add((first, second))
+    if not pairs:
+        raise MeasureError(f"{cell}: no MOS device found")
+    return sorted(pairs)
+
+
+def worst_pair(nodes, pairs):
+    """The largest voltage between the two nodes of any pair, with the pair."""
+    worst = None
+    for first, second in pairs:
+        if first not in nodes or second not in nodes:
+            raise MeasureError(f"no waveform for {first if first not in nodes else second}")
+        value = float(np.max(np.abs(np.asarray(nodes[first]) - np.asarray(nodes[second]))))
+        if worst is None or value > worst[0]:
+            worst = (value, first, second)
+    if worst is None:
+        raise MeasureError("no pair to read")
+    return worst

@@ -45,8 +45,17 @@ CWTOP2N TOP2N VSS 20f
 CWC2P C2P VSS 10f
 CWC2N C2N VSS 10f
 
-* reference decoupling, 11 pF each
-XDREFP VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDREFN VREFN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
-XDVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
+* reference decoupling, damped against the bond wires
+* Each capacitor sits behind about sqrt(2 nH / 11.5 pF) = 13 ohm, so a reference returns from an
+* array step within 1 ns instead of ringing at 1 GHz with a Q of 11 against its bond wire.
+XRDREFP VREFP DREFP sky130_fd_pr__res_generic_po w=4 l=1 $ 12 ohm
+XDREFP DREFP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6 $ 11.5 pF, 6 x 30 x 30 um
+XRDREFN VREFN DREFN sky130_fd_pr__res_generic_po w=4 l=1 $ 12 ohm
+XDREFN DREFN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6 $ 11.5 pF
+XRDVCM VCM DVCM sky130_fd_pr__res_generic_po w=4 l=1 $ 12 ohm
+XDVCM DVCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6 $ 11.5 pF
+
+* supply decoupling, gate oxide under the reference capacitors
+XRDVDD VDD DVDD sky130_fd_pr__res_generic_po w=8 l=1 $ 6 ohm, near sqrt(2 nH / 40 pF) = 7 ohm
+XDVDD DVDD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 pF in 4800 um2, short channels for a low series resistance
 .ends mikshape_core

@@ -457,7 +457,8 @@ module ctrl_directed_tb;
     $display("%-44s %0d failed", name, failed - failed_before);
   endtask
 
-  // List the Table 4.1 selections after each step of conversions 1 to 6
+  // List the selections of Table 4.1 (Band Pass Noise-Shaping Dynamic Element Matching for VCM based SAR-Assisted Pipeline ADCs, section 4.1)
+  // after each step of conversions 1 to 6
   logic [6:0] table_up [0:17] = '{
     7'b0001111, 7'b0001111, 7'b0011111,
     7'b0001111, 7'b0111111, 7'b0111111,
@@ -494,7 +495,7 @@ module ctrl_directed_tb;
       @(posedge clk);
     #2;
 
-    // Replay Table 4.1 from reset, twice over
+    // Replay the dissertation's Table 4.1 from reset, twice over
     earlier = failed;
     source = SOURCE_TABLE;
     source_index = 0;

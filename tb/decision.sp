@@ -4,24 +4,24 @@ mikshape stage-1 decision error: DAC settling, kickback and reference bounce
 * is set against its settled value from a later conversion that makes the same DAC moves with the
 * comparator idle. Decision 1 follows sampling, decisions 2 and 3 follow a move of 4 and then
 * 2 units. Conversions 1 to 4 run at +0.6 V with the units moved to VREFP, 5 to 8 at -0.6 V
-* moved the other way. The logic's 1.5 ns from clock edge to array is kept.
+* moved the other way. The controls arrive at the logic's interface bounds: the comparator
+* clock 1.05 ns after its clock edge, the array and phases 2.45 ns after theirs.
 
 .include $ROOT/spice/mikshape_core.sp
+.include $ROOT/tb/package.sp
 
-X1 vdd 0 vinp vinn vrefp vrefn vcm
+X1 vdd vss vinp vinn vrefp vrefn vcm
 + trk1 top1 0 up03 up03 up03 up03 up45 up45 0 dn03 dn03 dn03 dn03 dn45 dn45 0
 + clkc1 c1p c1n
 + 0 0 0 0 0 0 up2 0 0 0 0 0 0 dn2 0 0
 + 0 c2p c2n mikshape_core
 
-* supplies and references
-VDD vdd 0 {vdd}
-VREFP vrefp_src 0 1.4
-VREFN vrefn_src 0 0.4
-VCM vcm_src 0 0.9
-RREFP vrefp_src vrefp 2
-RREFN vrefn_src vrefn 2
-RVCM vcm_src vcm 2
+* supplies and references on the board, through the package
+VDD vdd_board 0 {vdd}
+VREFP vrefp_board 0 1.4
+VREFN vrefn_board 0 0.4
+VCM vcm_board 0 0.9
+XPKG vdd_board vdd_board vrefp_board vrefn_board vcm_board vdd vss vddd vssd vrefp vrefn vcm package
 
 * input through 100 ohm a side: 0, +0.6 V from 195 ns, -0.6 V from 995 ns
 VIN din 0 pwl(0 0 195n 0 196n 0.6 995n 0.6 996n -0.6)
@@ -31,29 +31,29 @@ EINN vinn_src incm din 0 -0.5
 RINP vinp_src vinp 100
 RINN vinn_src vinn 100
 
-* sampling, one conversion every 200 ns
-VTOP1 top1 0 pulse(0 {vdd} 0 150p 150p 49.85n 200n)
-VTRK1 trk1 0 pulse(0 {vdd} 0 150p 150p 54.85n 200n)
+* sampling, one conversion every 200 ns, with the phases 2.45 ns after their clock edges
+VTOP1 top1 0 pulse(0 {vdd} 0 150p 150p 52.3n 200n)
+VTRK1 trk1 0 pulse(0 {vdd} 0 150p 150p 57.3n 200n)
 
 * comparator clocked in conversions 1 and 5 only
-VCLKC1 clkc1 0 pwl(0 0 261.5n 0 261.65n {vdd} 266.5n {vdd} 266.65n 0 271.5n 0 271.65n {vdd}
-+ 276.5n {vdd} 276.65n 0 281.5n 0 281.65n {vdd} 286.5n {vdd} 286.65n 0 1061.5n 0 1061.65n {vdd}
-+ 1066.5n {vdd} 1066.65n 0 1071.5n 0 1071.65n {vdd} 1076.5n {vdd} 1076.65n 0 1081.5n 0
-+ 1081.65n {vdd} 1086.5n {vdd} 1086.65n 0)
+VCLKC1 clkc1 0 pwl(0 0 261.05n 0 261.2n {vdd} 266.05n {vdd} 266.2n 0 271.05n 0 271.2n {vdd}
++ 276.05n {vdd} 276.2n 0 281.05n 0 281.2n {vdd} 286.05n {vdd} 286.2n 0 1061.05n 0 1061.2n {vdd}
++ 1066.05n {vdd} 1066.2n 0 1071.05n 0 1071.2n {vdd} 1076.05n {vdd} 1076.2n 0 1081.05n 0
++ 1081.2n {vdd} 1086.05n {vdd} 1086.2n 0)
 
 * DAC moves: 4 units after decision 1, 2 more after decision 2
-VUP03 up03 0 pwl(0 0 266.5n 0 266.65n {vdd} 390n {vdd} 390.15n 0 466.5n 0 466.65n {vdd} 590n {vdd}
-+ 590.15n 0 666.5n 0 666.65n {vdd} 790n {vdd} 790.15n 0)
-VUP45 up45 0 pwl(0 0 276.5n 0 276.65n {vdd} 390n {vdd} 390.15n 0 676.5n 0 676.65n {vdd} 790n {vdd}
+VUP03 up03 0 pwl(0 0 267.45n 0 267.6n {vdd} 390n {vdd} 390.15n 0 467.45n 0 467.6n {vdd} 590n {vdd}
++ 590.15n 0 667.45n 0 667.6n {vdd} 790n {vdd} 790.15n 0)
+VUP45 up45 0 pwl(0 0 277.45n 0 277.6n {vdd} 390n {vdd} 390.15n 0 677.45n 0 677.6n {vdd} 790n {vdd}
 + 790.15n 0)
-VDN03 dn03 0 pwl(0 0 1066.5n 0 1066.65n {vdd} 1190n {vdd} 1190.15n 0 1266.5n 0 1266.65n {vdd}
-+ 1390n {vdd} 1390.15n 0 1466.5n 0 1466.65n {vdd} 1590n {vdd} 1590.15n 0)
-VDN45 dn45 0 pwl(0 0 1076.5n 0 1076.65n {vdd} 1190n {vdd} 1190.15n 0 1476.5n 0 1476.65n {vdd}
+VDN03 dn03 0 pwl(0 0 1067.45n 0 1067.6n {vdd} 1190n {vdd} 1190.15n 0 1267.45n 0 1267.6n {vdd}
++ 1390n {vdd} 1390.15n 0 1467.45n 0 1467.6n {vdd} 1590n {vdd} 1590.15n 0)
+VDN45 dn45 0 pwl(0 0 1077.45n 0 1077.6n {vdd} 1190n {vdd} 1190.15n 0 1477.45n 0 1477.6n {vdd}
 + 1590n {vdd} 1590.15n 0)
 
 * stage 2 draws on the references in the same cycles
-VUP2 up2 0 pwl(0 0 266.5n 0 266.65n {vdd} 390n {vdd} 390.15n 0)
-VDN2 dn2 0 pwl(0 0 1066.5n 0 1066.65n {vdd} 1190n {vdd} 1190.15n 0)
+VUP2 up2 0 pwl(0 0 267.45n 0 267.6n {vdd} 390n {vdd} 390.15n 0)
+VDN2 dn2 0 pwl(0 0 1067.45n 0 1067.6n {vdd} 1190n {vdd} 1190.15n 0)
 
 .save v(x1.topp) v(x1.topn) v(clkc1) v(vdd) v(vinp) v(vinn) v(vrefp) v(vrefn)
 .control

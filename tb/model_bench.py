@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import asdict
@@ -18,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import mikshape_model as model  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tb"))
+import ngspice_run  # noqa: E402
+
 CAP_COPIES = 200
 COMPARATOR_COPIES = 30
 AMPLIFIER_COPIES = 10
@@ -26,6 +28,7 @@ RAMP_START = -0.016
 RAMP_STEP = 0.0008
 RAMP_CLOCKS = 40
 RESIDUE_SWING = 0.7
+LARGE_RESIDUE = 0.5
 SAMPLE_RATE = 5e6
 DRAWS = 200
 SEED = 1
@@ -243,46 +246,21 @@ def amplifier_deck(env):
 
 
 def settle_deck(env):
-    lines = project_deck("amp_settle.sp", env)
-    ideal = "\n".join([
-        'echo "ideal_a_v = $&ideal_a"',
-        'echo "ideal_b_v = $&ideal_b"',
-        'echo "ideal_c_v = $&ideal_c"',
-    ])
-    extra = "\n".join([
-        "let ideal_a = 4 * (in_a - 5 / 8 * ref_a)",
-        "let ideal_b = 4 * (in_b + 5 / 8 * ref_b)",
-        "let ideal_c = 4 * (in_c - 1 / 8 * ref_c)",
-        ideal,
-    ])
-    body = lines[-1]
-    if 'echo "settling_error_pct' not in body:
-        raise BenchError("amp_settle.sp no longer prints settling_error_pct")
-    lines[-1] = body.replace(".endc", extra + "\n.endc", 1)
-    return lines
+    return project_deck("amp_settle.sp", env)
 
 
 # Runs
 
 def start_deck(name, lines, env):
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = open(folder / "ngspice.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return name, folder, process, log
+    return ngspice_run.start(name, lines, Path(env["SIGNOFF_DIR"]) / name)
 
 
 def finish_deck(started):
-    name, folder, process, log = started
-    code = process.wait()
-    log.close()
-    text = (folder / "ngspice.log").read_text()
-    if code != 0 or re.search(r"^Error|fatal", text, flags=re.M | re.I):
-        raise BenchError(f"{name}: ngspice failed (exit {code}); see {folder / 'ngspice.log'}")
-    print(f"model: {name} done", flush=True)
+    try:
+        text = ngspice_run.finish(started)
+    except ngspice_run.RunError as error:
+        raise BenchError(str(error)) from error
+    print(f"model: {started[0]} done", flush=True)
     return text
 
 
@@ -344,18 +322,17 @@ def unit_caps(text):
 
 
 def residue_gain_error(found):
-    """Gain error of the amplified residue, fitted over the three residues of the settling deck."""
-    out = np.array([required(found, f"residue_{case}_v", "settle") for case in "abc"])
-    ideal = np.array([required(found, f"ideal_{case}_v", "settle") for case in "abc"])
-    slope, _ = np.polyfit(ideal, out, 1)
-    return 1 - float(slope)
+    """Gain error of the amplified residue, from the +0.7 V and -0.7 V residues of the settling deck."""
+    # Cancel the offset with the chord through the two largest residues, which also gives the gain at full swing
+    out = [required(found, f"residue_{case}_v", "settle") for case in "de"]
+    ideal = [required(found, f"ideal_{case}_v", "settle") for case in "de"]
+    if min(ideal[0], -ideal[1]) < LARGE_RESIDUE:
+        raise BenchError(f"settle: ideal residues {ideal[0]:.4f} and {ideal[1]:.4f} V are not a large pair")
+    return 1 - (out[0] - out[1]) / (ideal[0] - ideal[1])
 
 
-def sampling_gains(text):
-    match = re.search(r"sampling gains: stage 1 ([-+0-9.eE]+), stage 2 ([-+0-9.eE]+)", text)
-    if not match:
-        raise BenchError("noise printed no sampling gains")
-    return float(match.group(1)), float(match.group(2))
+def sampling_gains(found):
+    return tuple(required(found, f"sampling_gain{stage}", "noise") for stage in (1, 2))
 
 
 def corner_parameters(unit, unit_sigma, unit2, unit2_sigma, gain1, gain2, residue_error, aperture,
@@ -374,6 +351,15 @@ def corner_parameters(unit, unit_sigma, unit2, unit2_sigma, gain1, gain2, residu
         noise_rest=noise_rest, temperature=float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15,
         aperture=aperture, residue_swing=RESIDUE_SWING, sample_rate=SAMPLE_RATE,
         vrefp=1.4, vrefn=0.4, vcm=0.9)
+
+
+def nominal_parameters(logs):
+    """The corner's parameters with no offsets or noise, from the settle, noise, aperture and caps runs."""
+    found = {name: figures(logs[name]) for name in ("settle", "noise", "aperture")}
+    gain1, gain2 = sampling_gains(found["noise"])
+    aperture = required(found["aperture"], "aperture_ns", "aperture") * 1e-9
+    return corner_parameters(**unit_caps(logs["caps"]), gain1=gain1, gain2=gain2,
+                             residue_error=residue_gain_error(found["settle"]), aperture=aperture)
 
 
 def unit_deck(env):
@@ -413,8 +399,8 @@ def main():
     caps = unit_caps(logs["caps"])
     trips = numbered(found["comparators"], "trip", COMPARATOR_COPIES)
     outputs = numbered(found["amplifiers"], "output_offset", AMPLIFIER_COPIES)
-    gain1, gain2 = sampling_gains(logs["noise"])
     noise = found["noise"]
+    gain1, gain2 = sampling_gains(noise)
     parts = [required(noise, name, "noise") for name in ("noise_amplifier_mv", "noise_stage2_mv", "noise_comparator_mv")]
     aperture = required(found["aperture"], "aperture_ns", "aperture") * 1e-9
     residue_error = residue_gain_error(found["settle"])

@@ -224,10 +224,12 @@ let kt = 1.380649e-23 * ({$tranplot}.temp_c + 273.15)
 * sampling gains of the 100 mV sample, read before amplify and before the next tracking
 let gain1 = abs(top1d[95] / vind[59])
 let gain2 = abs(top2d[260] / outd[199])
-echo "sampling gains: stage 1 $&gain1, stage 2 $&gain2"
 if gain1 < 0.3 or gain1 > 1 or gain2 < 0.5 or gain2 > 1
   set ok = 0
-  echo "sampling gain out of range"
+  echo "sampling gains out of range: stage 1 $&gain1, stage 2 $&gain2"
+else
+  echo "sampling_gain1 = $&gain1"
+  echo "sampling_gain2 = $&gain2"
 end
 let k1_v = gain1 / 8
 let k2_v = gain2 / 128

@@ -8,8 +8,8 @@ VCM cm 0 0.9
 VTRK trk_src 0 pulse(0 {vdd} 20n 100p 100p 50n 200n)
 RTRK trk_src trk 200
 
-* input steps between 0.4 V and 1.4 V while in hold
-VIN vin_src 0 pwl(0 0.4 140n 0.4 142n 1.4 340n 1.4 342n 0.4 540n 0.4 542n 1.4)
+* input steps between 0.35 V and 1.45 V while in hold
+VIN vin_src 0 pwl(0 0.35 140n 0.35 142n 1.45 340n 1.45 342n 0.35 540n 0.35 542n 1.45)
 RIN vin_src vin 100
 
 XDUT vdd 0 vin trk gate sample_boost
@@ -38,7 +38,7 @@ XCW gate 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .control
 set num_threads=1
 set ngbehavior=hsa
-save vdd trk vin gate b8 xdut.t xdut.b xdut.p xdut.x xdut.trkb xdut.trkd xdut.bdg
+save vdd trk vin gate b8 xdut.t xdut.b xdut.p xdut.x xdut.trkb xdut.trkd xdut.bdg xdut.pd xdut.ni xdut.gd
 tran 20p 800n
 
 * least Vgs of a unit switch, 5 ns after each track edge up to its end
@@ -66,57 +66,67 @@ foreach start 25n 225n 425n 625n
   end
 end
 
+* release: TRK 50 % fall to GATE within 0.4 V of VIN, worst edge
+let half = v(vdd)[0] / 2
+let release_ns = 0
+foreach edge 69n 269n 469n 669n
+  let trk_fall = -1
+  let gate_off = -1
+  meas tran trk_fall when v(trk)=$&half fall=1 td=$edge > measures.txt
+  meas tran gate_off when vgs_in=0.4 fall=1 td=$edge > measures.txt
+  if trk_fall < 0
+    let ok = 0
+  end
+  if gate_off < trk_fall
+    let ok = 0
+  end
+  let delay_ns = (gate_off - trk_fall) * 1e9
+  if delay_ns > release_ns
+    let release_ns = delay_ns
+  end
+end
+
 * largest voltage across any terminal pair of the block's transistors
-* Every pair of nodes that some transistor of sample_boost spans, drain, gate, source and body.
-define span(a, b) vecmax(abs(a - b))
-define larger(a, b) (a + b + abs(a - b)) / 2
+* The two lists name, pair by pair, every two nodes of sample_boost that some transistor
+* spans (drain, gate, source and body). A device or node added to the block must add its
+* pairs here.
+let vdd = v(vdd)
 let vss = 0 * v(vdd)
-let vt = v(xdut.t)
-let vb = v(xdut.b)
-let vp = v(xdut.p)
-let vx = v(xdut.x)
-let vk = v(xdut.trkb)
-let vkd = v(xdut.trkd)
-let vbdg = v(xdut.bdg)
-let vg = v(gate)
-let vi = v(vin)
-let vc = v(trk)
-let vd = v(vdd)
+let vin = v(vin)
+let trk = v(trk)
+let gate = v(gate)
+let trkb = v(xdut.trkb)
+let trkd = v(xdut.trkd)
+let bdg = v(xdut.bdg)
+let t = v(xdut.t)
+let b = v(xdut.b)
+let p = v(xdut.p)
+let x = v(xdut.x)
+let pd = v(xdut.pd)
+let ni = v(xdut.ni)
+let gd = v(xdut.gd)
+set upper = ( b b b b b b bdg bdg bdg bdg bdg gate gate gate gate gate gd gd gd gd ni ni ni p p p p pd pd pd t trk trk trk trkb trkb trkb trkd trkd vdd vss )
+set lower = ( bdg gate p pd vin vss ni pd trkd vdd vss p t vdd vin x pd vdd vss x pd trkb vss pd t vdd vss trkb vdd vss vdd trkb vdd vss trkd vdd vss vdd vss x x )
 let vmax = 0
-let vmax = larger(vmax, span(vb, vbdg))
-let vmax = larger(vmax, span(vb, vg))
-let vmax = larger(vmax, span(vb, vp))
-let vmax = larger(vmax, span(vb, vc))
-let vmax = larger(vmax, span(vb, vi))
-let vmax = larger(vmax, span(vb, vss))
-let vmax = larger(vmax, span(vbdg, vkd))
-let vmax = larger(vmax, span(vbdg, vd))
-let vmax = larger(vmax, span(vbdg, vss))
-let vmax = larger(vmax, span(vg, vp))
-let vmax = larger(vmax, span(vg, vt))
-let vmax = larger(vmax, span(vg, vd))
-let vmax = larger(vmax, span(vg, vi))
-let vmax = larger(vmax, span(vg, vx))
-let vmax = larger(vmax, span(vp, vt))
-let vmax = larger(vmax, span(vp, vc))
-let vmax = larger(vmax, span(vp, vd))
-let vmax = larger(vmax, span(vp, vss))
-let vmax = larger(vmax, span(vt, vd))
-let vmax = larger(vmax, span(vc, vk))
-let vmax = larger(vmax, span(vc, vd))
-let vmax = larger(vmax, span(vc, vss))
-let vmax = larger(vmax, span(vk, vkd))
-let vmax = larger(vmax, span(vk, vd))
-let vmax = larger(vmax, span(vk, vss))
-let vmax = larger(vmax, span(vk, vx))
-let vmax = larger(vmax, span(vkd, vd))
-let vmax = larger(vmax, span(vkd, vss))
-let vmax = larger(vmax, span(vd, vx))
-let vmax = larger(vmax, span(vss, vx))
+let index = 1
+set worst_upper = none
+set worst_lower = none
+foreach node $upper
+  set other = $lower[$&index]
+  let across = vecmax(abs($node - $other))
+  if across > vmax
+    let vmax = across
+    set worst_upper = $node
+    set worst_lower = $other
+  end
+  let index = index + 1
+end
 
 if ok > 0
   echo vgs_min_v = $&vgs_min_v
   echo vmax_device_v = $&vmax
+  echo release_ns = $&release_ns
+  echo worst pair across a device: $worst_upper $worst_lower
 end
 .endc
 

@@ -187,3 +187,67 @@ def test_sampling_instant_rejects_bad_input(cut):
         held = held[:-1]
     with pytest.raises(measure.MeasureError):
         measure.sampling_instant(time, vdiff, edges, held)
+
+
+def test_log_errors_finds_error_lines():
+    print("reading error lines out of a simulator log")
+    text = "Note: nothing\nError: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\n  error on line 3\nNo errors here\n"
+    assert measure.log_errors(text) == ["Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!", "error on line 3"]
+    assert measure.log_errors("Reference value : 1e-9\n") == []
+
+
+def test_span_deviation_takes_the_largest_of_either_sign():
+    print("reading a reference span against its settled value")
+    time = np.linspace(0, 10e-9, 1001)
+    span = np.full_like(time, 1.0)
+    span[(time > 2e-9) & (time < 3e-9)] = 1.002
+    span[(time > 6e-9) & (time < 7e-9)] = 0.997
+    assert measure.span_deviation(time, span, [2.5e-9, 6.5e-9], 1.0) == pytest.approx(0.003)
+    assert measure.span_deviation(time, span, [6.5e-9, 2.5e-9], 1.0) == pytest.approx(0.003)
+    assert measure.span_deviation(time, span, [2.5e-9], 1.0) == pytest.approx(0.002)
+    with pytest.raises(measure.MeasureError):
+        measure.span_deviation(time, span, [], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.span_deviation(time, span, [20e-9], 1.0)
+
+
+def test_edge_delays_follow_the_direction():
+    print("timing a buffer that rises 0.2 ns and falls 0.3 ns after its input")
+    time = np.linspace(0, 20e-9, 20001)
+    before = np.where((time > 2e-9) & (time < 12e-9), VDD, 0.0)
+    after = np.where((time > 2.2e-9) & (time < 12.3e-9), VDD, 0.0)
+    assert measure.edge_delays(time, before, after, VDD / 2, 1) == pytest.approx([0.2e-9], abs=2e-12)
+    assert measure.edge_delays(time, before, after, VDD / 2, -1) == pytest.approx([0.3e-9], abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(time, before, np.zeros_like(time), VDD / 2, 1)
+
+
+BOOST_NETLIST = """* test cell
+.subckt boost VDD VSS IN G
+XM1 G IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ a comment
+XM2 G
++ IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XC1 G VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends boost
+.subckt other A B
+XM9 A B A A sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends other
+"""
+
+
+def test_terminal_pairs_of_each_device():
+    print("listing the terminal pairs of a two-device cell")
+    pairs = measure.terminal_pairs(BOOST_NETLIST, "boost")
+    assert pairs == [("G", "IN"), ("G", "VDD"), ("G", "VSS"), ("IN", "VDD"), ("IN", "VSS")]
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_pairs(BOOST_NETLIST, "missing")
+
+
+def test_worst_pair_in_both_orders():
+    print("picking the largest voltage across a pair")
+    nodes = {"A": np.array([0.0, 1.0]), "B": np.array([0.0, -0.9]), "C": np.array([1.95, 0.0])}
+    assert measure.worst_pair(nodes, [("A", "B"), ("A", "C")]) == (pytest.approx(1.95), "A", "C")
+    assert measure.worst_pair(nodes, [("A", "C"), ("A", "B")]) == (pytest.approx(1.95), "A", "C")
+    assert measure.worst_pair(nodes, [("A", "B")]) == (pytest.approx(1.9), "A", "B")
+    with pytest.raises(measure.MeasureError):
+        measure.worst_pair(nodes, [("A", "D")])

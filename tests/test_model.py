@@ -30,6 +30,7 @@ def ideal_codes(vin):
 
 # Pointer rule
 
+# Table 4.1 of Band Pass Noise-Shaping Dynamic Element Matching for VCM based SAR-Assisted Pipeline ADCs, section 4.1
 def test_pointer_replays_table_4_1():
     print("replaying the three conversions of Table 4.1 with a pointer offset of 1")
     table = case("model_table_4_1.json")

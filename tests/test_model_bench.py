@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import model_bench  # noqa: E402
 
-IDEAL_RESIDUES = {"a": 0.6, "b": -0.6, "c": 0.06}
+IDEAL_RESIDUES = {"a": 0.6, "b": -0.6, "c": 0.06, "d": 0.7, "e": -0.7}
 
 NETLIST = """\
 * unit capacitors
@@ -108,20 +108,47 @@ def test_residue_gain_error_known_answer(ratio, expected):
     assert model_bench.residue_gain_error(found) == pytest.approx(expected, abs=1e-9)
 
 
-def test_residue_gain_error_rejects_missing_residue():
-    print("removing the third residue")
+def test_residue_gain_error_uses_large_residues():
+    print("spoiling the small residues, which must not move the gain error")
     found = settle_figures(0.99)
-    del found["residue_c_v"]
+    found["residue_c_v"] = 0.05
+    found["residue_a_v"] = 0.61
+    assert model_bench.residue_gain_error(found) == pytest.approx(0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["residue_d_v", "ideal_e_v"])
+def test_residue_gain_error_rejects_missing_residue(name):
+    print(f"removing {name}")
+    found = settle_figures(0.99)
+    del found[name]
     with pytest.raises(model_bench.BenchError):
         model_bench.residue_gain_error(found)
 
 
-def test_sampling_gains_order_and_missing():
-    print("reading the two sampling gains of the noise deck")
-    text = "noise: start\nsampling gains: stage 1 7.272727e-01, stage 2 9.846154e-01\n"
-    assert model_bench.sampling_gains(text) == (7.272727e-01, 9.846154e-01)
+def test_residue_gain_error_rejects_small_pair():
+    print("giving the +0.7 V residue a 0.06 V ideal value")
+    found = settle_figures(0.99)
+    found["ideal_d_v"] = 0.06
     with pytest.raises(model_bench.BenchError):
-        model_bench.sampling_gains("sampling gain out of range\n")
+        model_bench.residue_gain_error(found)
+
+
+def test_sampling_gains_known_answer():
+    print("reading the two sampling gains of the noise deck")
+    text = ("running the transient\nsampling_gain2 = 9.846154e-01\n"
+            "stage 1 comparator: integration 210 ps\nsampling_gain1 = 7.272727e-01\n")
+    assert model_bench.sampling_gains(model_bench.figures(text)) == (7.272727e-01, 9.846154e-01)
+
+
+@pytest.mark.parametrize("text", [
+    "sampling_gain1 = 7.272727e-01\n",
+    "sampling gains out of range: stage 1 1.2, stage 2 9.846154e-01\n",
+    "sampling_gain1 = nan\nsampling_gain2 = 9.846154e-01\n",
+])
+def test_sampling_gains_rejects_missing(text):
+    print(f"reading sampling gains from {text.strip()!r}")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sampling_gains(model_bench.figures(text))
 
 
 # Parameters of one corner

@@ -36,8 +36,9 @@ The sources are described under Results. The model figures come from block simul
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V analog supply (1.71 to 1.89 V) and ground |
+| VDDD, VSSD | supply | 1.8 V supply and ground of the control logic and its output buffers, on their own pads |
 | VINP, VINN | input | Differential input, 2 Vpp differential full scale, common mode 0.9 V ± 50 mV |
-| VREFP, VREFN, VCM | input | References of 1.4 V, 0.4 V and 0.9 V from the board, decoupled on chip by 11 pF each |
+| VREFP, VREFN, VCM | input | References of 1.4 V, 0.4 V and 0.9 V from the board, decoupled on chip by 11.5 pF each behind 12 Ω |
 | CLK | input | 100 MHz master clock, 20 cycles a conversion |
 | RST_N | input | Synchronous reset, active low. It clears every register, the pointer memory included; hold it low for at least one full clock |
 | DWA_EN | input | Sampled at each stage-1 sampling edge. High selects DWA, low starts every conversion from the reset pointer pair (fixed thermometer order) |
@@ -46,6 +47,28 @@ The sources are described under Results. The model figures come from block simul
 | DVALID | output | High for one cycle with each code, once a conversion, equal codes included. The first comes 23 cycles after the first sampling edge after reset |
 
 The code is DOUT = clamp(128·D1 + D2 − 64, 0, 1023), where D1 is the number of first-stage units on VREFP and D2 the stage-2 word. An input beyond full scale clamps at 0 or 1023 and recovers in the next conversion.
+
+## Environment
+
+Every figure of the whole converter (the conversions, dc_codes and even-tone runs) and the decision bench assume the package and board below, and you should give the converter no worse. tb/package.sp holds the model.
+
+| Item | Model |
+|---|---|
+| Bond wire of each of VDD, VSS, VDDD, VSSD, VREFP, VREFN and VCM | 2 nH and 0.2 Ω in series, with 100 Ω across the inductance for the wire's skin-effect loss |
+| Pad | 0.5 pF to the die's ground on every pin but the grounds |
+| References | Board drivers of 1 Ω behind each bond wire, at 1.4 V, 0.4 V and 0.9 V |
+| Supplies | Board planes at VDD (1.71 to 1.89 V by corner) and 0 V |
+| Logic supply charge | 4.82 pC on each rising edge of CLK, drawn from VDDD to VSSD as a 1 ns triangle. It is the routed logic's 0.868 mW at tt and 100 MHz (flow bench) divided by 1.8 V and 100 MHz, all of it put on the rising edge |
+| Input | Each of VINP and VINN from a source behind 100 Ω |
+| Clock | CLK from a source behind 50 Ω with 100 ps edges |
+
+On chip, each reference is decoupled by 11.5 pF of MIM capacitance behind 12 Ω of poly, close to sqrt(2 nH / 11.5 pF) = 13 Ω, so the reference returns from an array step within about 1 ns instead of ringing at 1 GHz with a Q of 11. VDD carries 40 pF of gate oxide behind 6 Ω and VDDD 100 pF behind 4 Ω, both near the square root of the bond wire's inductance over their capacitance. Every control line reaches the analog core through the kit's sky130_fd_sc_hd__buf_2 on VDDD.
+
+| Decoupling | Capacitance | Area |
+|---|---|---|
+| VREFP, VREFN, VCM | 11.5 pF each, cap_mim_m3_1 | 6 × 30 × 30 µm each, 16 200 µm² in all |
+| VDD | 40 pF, nfet_01v8 gate oxide | 4 800 µm² of gate, under the reference capacitors |
+| VDDD | 100 pF, nfet_01v8 gate oxide | 12 000 µm² of gate, under or beside the logic |
 
 ## Timing
 
@@ -61,14 +84,14 @@ A conversion takes 20 cycles of CLK. Each comparator evaluates while CLK is high
 
 The latency from the sampling instant to DOUT is 23 cycles. The effective sampling instant lies ahead of the 50 % point of the top-plate switch's gate by the aperture delay in the results table (aperture_delay). A constant delay shifts only the phase of the output.
 
-The control logic is routed by the stock OpenROAD flow on sky130hd, and flow/constraint.sdc bounds each group of its outputs after the clock edge that launches it. The co-simulated logic in every top-level run delays each group by the same bound.
+The control logic is routed by the stock OpenROAD flow on sky130hd, and flow/constraint.sdc bounds each group of its outputs after the clock edge that launches it. In every top-level run each group reaches the analog core's pins at the same bound at ss_cold: the co-simulated logic delays it by the bound less the d_cosim model's own 0.2 ns and the output buffer's delay at ss_cold with its load.
 
-| Group | Bound at the slow corner (ss, 1.60 V, 100 C) | Co-simulation delay |
-|---|---|---|
-| Array controls (UP1, DN1, UP2, DN2) | 2.30 ns after the falling edge, 2.45 ns after the rising edge for the stage-2 release | 2.45 ns |
-| Comparator clocks | 1.05 ns after the rising edge | 1.05 ns |
-| Other phases (TOP1, TRK1, AMP, TOP2, TRK2) | 2.45 ns | 2.45 ns |
-| DOUT, DVALID | 2.45 ns after the rising edge | 2.45 ns |
+| Group | Bound at the slow corner (ss, 1.60 V, 100 C) | Co-simulation delay | Output buffer at ss_cold |
+|---|---|---|---|
+| Array controls (UP1, DN1, UP2, DN2) | 2.30 ns after the falling edge, 2.45 ns after the rising edge for the stage-2 release | 2.05 + 0.2 ns | 0.2 ns |
+| Comparator clocks | 1.05 ns after the rising edge | 0.60 + 0.2 ns | 0.25 ns |
+| Other phases (TOP1, TRK1, AMP, TOP2, TRK2) | 2.45 ns | 1.95 + 0.2 ns | 0.3 ns |
+| DOUT, DVALID | 2.45 ns after the rising edge | 2.25 + 0.2 ns | none, logic levels at the pins |
 | Comparator decisions into the logic | input delay of 3.35 ns (1.05 ns clock and 2.3 ns decision) | the real comparators |
 
 Each array therefore has 5 + 1.05 − 2.45 = 3.6 ns from its switching to the next comparator clock in the co-simulation. The flow bench measures the same window on the routed logic, from the latest array control to the earliest comparator clock at its slow and fast corners, and the row flow_array_window holds it to at least 3.6 ns. The row comp1_decision_time holds the comparator to the 2.3 ns that the logic's input delay allows it.
