@@ -276,6 +276,37 @@ No operating point for the loop analysis
   source until the node sits at its settled transient value, and holds the last amplify
   for 1 us before reading it.
 
+Package and top level
+---------------------
+
+Top level five times slower in its package
+  With each pin behind 2 nH and 0.2 ohm, the top level at tt advanced about five times
+  slower than with ideal supplies (0.3 us decks run side by side for three minutes each,
+  outside the benches). The die's grounds float on their bond wires against the few
+  hundred femtofarads of pads and buffer gates that the ideal bridges and the input
+  sources hold to the board, which rings near 10 GHz with a Q of several hundred, and the
+  solver follows every cycle of it. A 100 ohm loss across each bond wire's inductance,
+  a lumped form of the wire's skin effect, damps those modes and leaves the wire as it was
+  up to about 1 GHz (1.6 ohm of extra series resistance at 1 GHz). It doubled the speed.
+
+Logic supply charge from a clock buffer
+  The logic's charge was first drawn by a clkbuf_16 of the kit charging 2.68 pF from VDDD
+  on every rising clock edge, inside the top level. It made the run 2.2 times slower again,
+  and a behavioural source on the buffered clock was slower still. The charge is now a
+  triangular current of 1 ns from VDDD to VSSD in the bench, 4.82 pC on every rising edge,
+  which costs about 15 % (same decks).
+
+Time reversals in the co-simulation
+  ngspice logged "time reversal" from the Icarus shim near each falling edge of cycle 5
+  at tt (28 times in the release's conversions run, many times at the first clock edge in
+  the packaged top level). d_cosim cannot undo a step that Icarus has run. When the logic
+  answered an input within a step, d_cosim cut that step back to the output's time, but
+  Icarus had already been run to the step's end, so the retried step began before the
+  logic's own time. The logic's outputs now leave 200 ps after the event that makes them
+  (the d_cosim delay), longer than the largest step of the benches (0.1 ns), so d_cosim
+  places every output without cutting a step. Each bridge delay is shorter by the same
+  200 ps, and the conversions and dc_codes benches fail on any error line in ngspice's log.
+
 Control logic
 -------------
 

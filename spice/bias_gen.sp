@@ -17,10 +17,10 @@ XMP3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.
 XMN3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, a cascode Vgs plus 0.25 V on the amplifier NMOS sources for their output resistance
 
 * PMOS cascode gate
-* The diode is 1.6 um wide because a narrower one gains overdrive faster with temperature than
-* the cascodes, and at 85 C and 1.71 V it pushed the output cascodes into triode above 1.2 V out.
+* The diode is wide because a narrower one gains overdrive faster with temperature than the
+* cascodes. At 1.6 um it left the output cascodes at the edge of triode at 1.25 V out at 85 C and 1.71 V.
 XMN4 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror of XMN1, unit current
-XMP5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak diode, a cascode Vsg plus 0.23 V on the amplifier PMOS sources at tt and 0.28 V at 85 C and 1.71 V
+XMP5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, a cascode Vsg plus 0.24 V on the amplifier PMOS sources at ff, 85 C and 1.71 V
 
 * start-up
 XMP6 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under a microampere

@@ -80,9 +80,9 @@ ALDOUT2 d_dout2 e_dout2 late_code
 ALDOUT1 d_dout1 e_dout1 late_code
 ALDOUT0 d_dout0 e_dout0 late_code
 ALDVALID d_dvalid e_dvalid late_code
-.model late_array d_buffer rise_delay=2.05n fall_delay=2.05n input_load=0 $ 2.45 ns less 0.2 ns of d_cosim and 0.2 ns of buffer
-.model late_clock d_buffer rise_delay=0.60n fall_delay=0.60n input_load=0 $ 1.05 ns less 0.2 ns of d_cosim and 0.25 ns of buffer
-.model late_phase d_buffer rise_delay=1.95n fall_delay=1.95n input_load=0 $ 2.45 ns less 0.2 ns of d_cosim and 0.3 ns of buffer
+.model late_array d_buffer rise_delay=2.11n fall_delay=2.11n input_load=0 $ 2.45 ns less 0.2 ns of d_cosim and 0.14 ns of buffer
+.model late_clock d_buffer rise_delay=0.67n fall_delay=0.67n input_load=0 $ 1.05 ns less 0.2 ns of d_cosim and 0.18 ns of buffer
+.model late_phase d_buffer rise_delay=2.02n fall_delay=2.02n input_load=0 $ 2.45 ns less 0.2 ns of d_cosim and 0.23 ns of buffer
 .model late_code d_buffer rise_delay=2.25n fall_delay=2.25n input_load=0 $ 2.45 ns less 0.2 ns of d_cosim
 
 ACTLOUT [e_top1 e_trk1 e_up1_6 e_up1_5 e_up1_4 e_up1_3 e_up1_2 e_up1_1 e_up1_0 e_dn1_6 e_dn1_5
@@ -138,5 +138,5 @@ XBCLKC2 b_clkc2 VSSD VSSD VDDD VDDD CLKC2 sky130_fd_sc_hd__buf_2
 
 * logic supply decoupling, damped against the bond wire
 XRDVDDD VDDD DVDDD sky130_fd_pr__res_generic_po w=12 l=1 $ 4 ohm, near sqrt(2 nH / 100 pF) = 4.5 ohm
-XDVDDD DVDDD VSSD VSSD VSSD sky130_fd_pr__nfet_01v8 w=20 l=5 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 pF in 12000 um2, so the logic's 4.8 pC a cycle droops it by about 50 mV
+XDVDDD VSSD DVDDD VSSD VSSD sky130_fd_pr__nfet_01v8 w=20 l=5 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 pF in 12000 um2, so the logic's 4.8 pC a cycle droops it by about 50 mV
 .ends mikshape

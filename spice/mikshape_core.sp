@@ -57,5 +57,5 @@ XDVCM DVCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6 $ 11.5 pF
 
 * supply decoupling, gate oxide under the reference capacitors
 XRDVDD VDD DVDD sky130_fd_pr__res_generic_po w=8 l=1 $ 6 ohm, near sqrt(2 nH / 40 pF) = 7 ohm
-XDVDD DVDD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 pF in 4800 um2, short channels for a low series resistance
+XDVDD VSS DVDD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 pF in 4800 um2, short channels for a low series resistance
 .ends mikshape_core

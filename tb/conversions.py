@@ -29,6 +29,8 @@ FS = 1 / CONVERSION
 VREFP, VREFN, VCM = 1.4, 0.4, 0.9
 RESET_RELEASE = 4 * PERIOD
 WARMUP_CONVERSIONS = 3
+# The last code leaves 23 cycles after its sample, which lies 63 ns into its conversion
+TAIL = 160e-9
 CODES = 8
 TONE_DBFS = -1.0
 TONE_PHASE = 0.3
@@ -209,10 +211,10 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     run = Path(env["SIGNOFF_DIR"])
-    conversions = WARMUP_CONVERSIONS + CODES + 2
+    conversions = WARMUP_CONVERSIONS + CODES
     if mode == "dc":
-        conversions = 2 * (WARMUP_CONVERSIONS + 2) + 2
-    stop = RESET_RELEASE + conversions * CONVERSION + 1e-9
+        conversions = 2 * (WARMUP_CONVERSIONS + 2)
+    stop = RESET_RELEASE + conversions * CONVERSION + TAIL
     deck = write_deck(mode, env, stop)
     print(f"conversions: {mode} at {os.environ.get('SIGNOFF_CORNER', '?')}, {stop * 1e6:.2f} us simulated", flush=True)
 
