@@ -125,6 +125,26 @@ Discharge cascode over stress
   to 2.05 V for 50 ps at tt and 2.12 V at ss_cold, which is still above VDD and stays
   open.
 
+Stress margin of 8 mV at ff_hot
+  The bootstrapped gate put 1.942 V across a device at ff_hot and 1.948 V at ff, 1.89 V,
+  -40 C against the kit's 1.95 V, and 1.952 V at ss_cold once the bench's input spanned
+  0.35 to 1.45 V (full scale at either end of the common-mode range). The row now holds
+  the block 50 mV under the limit. Three attempts are recorded here.
+  (1) A 36 fF ballast from GATE to B sets the gate drive near 0.95 VDD, and B is grounded
+  while XMPS still ties GATE to T, so GATE falls with B. X then no longer drops under a
+  high GATE. The worst pair fell to 1.9016 V at ff_hot (BDG to VSS) and 1.9015 V at ff,
+  1.89 V, -40 C (P to VSS), but the caps that held the logic nodes inside the rails
+  slowed the release from 1.1 ns to 3.2 ns at ss_cold (sample_boost at every corner and
+  crossing). (2) A GATE-to-B pull-down on P released the switches in 0.8 to 1.3 ns at
+  ss_cold, but every logic node of the block still kicked 10 to 15 mV past a rail, 1.905
+  to 1.92 V at ff_hot (exploratory decks of the block, not kept). (3) Stiffer restoring
+  devices in place of larger caps: low-Vt pull-downs that take over early in their
+  input's edge, a short XMDP1 (its coupling grows with the square of its length), a slow
+  PD rise where it sets no part of the release, and a keeper on PD. The worst pair is now
+  1.8968 V at ff_hot and 1.8977 V at ff, 1.89 V, -40 C, and the release 3.0 ns at ss_cold
+  (sample_boost at every corner and crossing). The decision bench, with the controls at
+  the logic's bounds, reads 2.06 mV at ss_cold with this release (decision, ss_cold).
+
 Residue amplifier and bias
 --------------------------
 
@@ -276,6 +296,35 @@ No operating point for the loop analysis
   source until the node sits at its settled transient value, and holds the last amplify
   for 1 us before reading it.
 
+Gain read 90 ns into amplify
+  amp_dc took the least chord over 0.35 V steps of the output, each read 90 ns into a
+  100 ns amplify. Read at 30, 50, 70 and 90 ns the same deck at ss_cold gave 35.9, 51.8,
+  65.9 and 76.3 dB, so the figure was the loop still settling. The bench now holds
+  amplify for 1.2 us, reads the local slope at -0.7, 0 and +0.7 V from steps of 0.1 V,
+  and prints the gain only when it moved less than 0.5 dB between 400 ns and 1 us. At the
+  configuration's reltol of 1e-4 the floating summing nodes wandered by about 1 uV over
+  the long amplify, which moved the middle slope by 1.3 dB, so the deck runs at reltol
+  1e-6 (amp_dc, tt, ss_cold, ff_hot).
+
+Gain of 64.8 dB at +-0.7 V at ff, 1.71 V, 85 C with res and cap low
+  Read at +-0.7 V, the gain at that crossing fell to 64.8 dB against 81.9 dB in the
+  middle (amp_dc, ff_hot_lowv_rclow crossing). At +0.75 V the high output sits at
+  1.276 V and its PMOS cascode keeps only 2 mV of vds above vdsat, because res low raises
+  the bias current and leaves VBPC at 0.322 V. The cascode-bias diode XMP5 went from
+  1.6 to 2 um, which moves 35 mV of headroom from the PMOS sources to the cascodes:
+  68.6 dB there, 71.2 dB at ss, 1.71 V, 85 C and 78.5 dB at ss_cold (amp_dc). A 2.4 um
+  diode gained 0.9 dB more at the crossing but left the sources 40 mV above vdsat at
+  ss_cold (76.6 dB).
+
+Bias mirrors drawn with m
+  Copies made with m draw one mismatch, so bias_gen's m=2 and m=8 mirrors drew the error
+  of a single device. They are multi-finger devices now, which the kit's models draw
+  once per instance over the whole area, as separate instances would be (within 5 % on
+  1000 copies). The core current's sigma over 200 copies fell from 5.12 % to 2.95 %
+  (exploratory mismatch decks, tt). The stage-2 array's groups were written with m and
+  mult, which the kit's capacitor model already draws per unit (0.035 % for a group of 64
+  against 0.29 % for a unit), and are now written out unit by unit.
+
 Package and top level
 ---------------------
 
@@ -306,6 +355,37 @@ Time reversals in the co-simulation
   (the d_cosim delay), longer than the largest step of the benches (0.1 ns), so d_cosim
   places every output without cutting a step. Each bridge delay is shorter by the same
   200 ps, and the conversions and dc_codes benches fail on any error line in ngspice's log.
+
+Top level at the configuration's reltol
+  At reltol 1e-4 the packaged top level took 67 min of CPU at tt. At 1e-3 it took 45 min
+  and gave the same 12 codes, with the held top-plate samples within 0.097 mV of the
+  1e-4 run (0.05 LSB) (conversions deck at tt run at both settings, before the decoupling
+  fix). The top level now runs at 1e-3, and every block bench keeps 1e-4.
+
+Decoupling on the wrong terminal
+  The MOS decoupling capacitors of VDD and VDDD had their gates on the ground, so they
+  were off devices and decoupled nothing. VDDD swung from 1.49 to 2.09 V at the die on
+  every clock edge, and sample_boost's TRK-VDD pair read 2.04 V in the top level at
+  ff_hot, because TRK comes from a buffer on the bouncing VSSD (conversions, tt and
+  ff_hot). With the gates on the supplies VDDD stays within 1.78 to 1.84 V at tt and
+  1.87 to 1.92 V at ff_hot, and the worst sample_boost pair in the top level is TRK to VSS
+  at 1.84 V at tt and 1.92 V at ff_hot (conversions, package in place). That pair is
+  across XMIN1, whose gate is TRK from the VDDD domain: the ground bounce between VSSD
+  and VSS adds to it, so the top level reads 21 mV over the block bench's 1.90 V at
+  ff_hot, still 28 mV under the kit's 1.95 V.
+
+Fitted sampling instant 0.1 ns early at ss_cold
+  With the model's aperture taken from the aperture bench, the instant fitted to the top
+  plates of the conversions run lies 0.078, 0.097 and 0.023 ns earlier than the bench at
+  tt, ss_cold and ff_hot (conversions and aperture, package in place), against the
+  row's 0.1 ns. The fit moves by about 0.02 ns with the number of samples (0.114 ns at
+  ss_cold over the first ten of the twelve), and it reads 0.04 ns later when the top
+  plates are read 300 ps instead of 100 ps before the first comparator edge. The top
+  plates are therefore most likely still settling from the bottom plates' move to VCM
+  at the first decision at ss_cold, where the bootstrapped gate takes 3.0 ns to release
+  the input switches, and that residue follows the input some nanoseconds after the
+  sample. The row holds with 3.5 ps to spare at ss_cold. The aperture bench runs in the
+  package (0.5835 ns at ss_cold against 0.5883 ns without it).
 
 Control logic
 -------------
@@ -397,22 +477,29 @@ Aperture bench took 14 minutes a corner
 
 Residue gain error from three residues
   amp_settle prints its worst residue error, which mixes the static gain error with the
-  settling of a large step. The model takes a line fitted through the three residues
-  (+0.6, -0.6 and +0.06 V) against their ideal values, whose slope gives the gain error
+  settling of a large step. The model took a line fitted through the three residues
+  (+0.6, -0.6 and +0.06 V) against their ideal values, whose slope gave the gain error
   that scales every residue: -0.015 % at tt (model, tt, extracted array), because the
   extracted Cf carries slightly less fringe than four input units. The amplifier fault of
-  tests/faults/amp_tail_slip.patch reads 5.49 % there and the model's SNDR falls to
+  tests/faults/amp_tail_slip.patch read 5.49 % there and the model's SNDR falls to
   44.3 dB (model, tt, patched copy).
 
 Sampling instant of the conversions run
-  Benches share no results, so the conversions bench cannot take the aperture from the
-  aperture bench. It reads the sampled input on the top plates 100 ps before each first
-  stage-1 decision and fits gain, offset and sampling instant over the whole run
-  (model/measure.py, sampling_instant). At ss_cold the fit gives 0.533 ns with 0.36 mV of
-  residual over 15 samples, and the model then agrees with the transistors to 0.5 LSB rms
-  (conversions, ss_cold, with co-simulated delays of 2.9, 1.3 and 2.3 ns, a run before the
-  final bounds). The aperture bench's 0.587 ns comes from ramps through zero and a DC
-  calibration. Both refer to the same edge.
+  The conversions bench first fitted the sampling instant and gain to the top plates of
+  the same run that model_agreement judges, so the row could not catch an aperture that
+  the aperture bench got wrong (a fit of 0.526 ns at ss_cold agreed to 0 LSB rms). The
+  bench now runs the settling, noise, aperture and unit-capacitor decks beside the top
+  level and builds the model's parameters from them exactly as the model bench does. The
+  fit stays as a cross-check with its own row, aperture_fit: 0.073, 0.067 and 0.026 ns from
+  the aperture bench at tt, ss_cold and ff_hot (conversions, package in place). A test on a
+  recorded tt run shows an aperture 0.5 ns off giving more than 1 LSB rms.
+
+Residue gain error from the two largest residues
+  The three-point fit through +0.6, -0.6 and +0.06 V also carried the small residue's
+  settling. amp_settle now adds residues of +0.7 and -0.7 V and prints each ideal value
+  beside its residue, and the model takes the gain error from the chord through those
+  two, where the offset cancels: 0.006, 0.025 and 0.040 % at tt, ss_cold and ff_hot
+  (amp_settle, before the cascode bias change).
 
 Shaping test at DC
   A single unit 1 % off also moves the mean of the seven rotated units, which is an

@@ -253,3 +253,125 @@ run, the figures in its failing case are hand calculations on the plan, not simu
      - cosmetic
      - None needed. The logic bench drives its inputs 1 ns after a clock edge
      - tb/logic_tb.sv
+   * - R5-1
+     - model_agreement fitted the model's sampling instant and gain to the run that it
+       judged, so the aperture bench reached no judged row (a fit of 0.526 ns at ss_cold
+       agreed to 0 LSB rms)
+     - a binding row cannot fail
+     - The conversions bench builds the model's parameters from the settling, noise,
+       aperture and unit-capacitor decks of its corner, as the model bench does. The fit
+       stays as a cross-check with the row aperture_fit (within 0.1 ns)
+     - model_agreement and aperture_fit at every corner; tests/test_agreement.py, where an
+       aperture 0.5 ns off gives more than 1 LSB rms on a recorded tt run
+   * - R5-2
+     - amp_dc read the loop 90 ns into amplify (35.9 to 76.3 dB from 30 to 90 ns at
+       ss_cold) and averaged 0.35 V chords, which hid a roll-off at +-0.7 V
+     - a met row read 6 dB low
+     - amp_dc holds amplify 1.2 us, reads local slopes at -0.7, 0 and +0.7 V, and prints
+       no gain unless it moved less than 0.5 dB between 400 ns and 1 us. The true figure
+       missed at ff, 1.71 V, 85 C, res low (64.8 dB), and the cascode bias diode was
+       widened (68.6 dB)
+     - amp_dc_gain at every corner; make crossings; the amplifier tail fault reads 49.1 dB
+       in amp_dc on a patched copy
+   * - R5-3
+     - Ideal supplies and references behind 2 ohm, and ideal bridges on the comparator
+       clocks
+     - reference bounce and clock drive could not show
+     - tb/package.sp (2 nH, 0.2 ohm and 0.5 pF a pin, board drivers of 1 ohm), VDDD and
+       VSSD on their own pads, every control through sky130_fd_sc_hd__buf_2 on VDDD, and the
+       logic's 4.82 pC a cycle drawn from VDDD
+     - conversions and dc_codes at every corner and decision_error with the package;
+       reference_span
+   * - R5-4
+     - 8 mV of margin on the bootstrap's device limit at ff_hot, 2 mV at ff, 1.89 V,
+       -40 C
+     - breaks the limit at silicon
+     - The block holds 50 mV under 1.95 V over inputs of 0.35 to 1.45 V after three
+       recorded attempts (design notes), and the row sample_boost_stress is 1.90 V
+     - sample_boost_stress at every corner; sample_boost at every crossing; the top level
+       prints the worst pair with the package
+   * - R5-5
+     - Copies made with m share one mismatch draw in bias_gen's mirrors (cdac2_array's
+       groups carry mult, which the kit's capacitor model already draws per unit)
+     - the mismatch run misstates the bias
+     - Multi-finger mirrors, drawn once over their whole area, and the stage-2 units
+       written out one by one
+     - Exploratory mismatch decks (core current sigma 5.12 to 2.95 %); make
+       conversions-mismatch, recorded in doc/corner_runs.rst
+   * - R5-6
+     - decision ran with 1.5 ns logic timing, and amp_settle stopped at +-0.6 V residues
+     - two benches did not run the design's own case
+     - decision with the comparator clock 1.05 ns and the array 2.45 ns after their
+       edges, and the package; amp_settle adds residues of +-0.7 V
+     - decision_error and amp_settling at every corner
+   * - R5-7
+     - A mistyped corner emptied a bench's earlier run, make tone was silent for 23
+       minutes, and the README did not say what to install
+     - a user loses a run and cannot start
+     - Every bench and corner has its own folder under build/runs, make tone prints the
+       simulated time every minute, make help lists the targets, flow/flow.py takes the kit
+       from $PDK, and the README lists the tools with their versions and times
+     - make amp_dc CORNER=nokit run once after a tt run, which stayed in place (closing
+       note of the session)
+   * - R5-8
+     - Results written twice and drifted, the review table said who did things, and a
+       table of the reference document was cited without its title
+     - the records cannot be traced
+     - doc/datasheet.md alone holds the results, ports and timing tables, this table says
+       what each case is, and every citation names the document's title
+     - reading
+   * - R5-9
+     - The top level set CI's length at 29 to 32 minutes a corner
+     - every drawn block lengthens it
+     - reltol 1e-3 for the top level (codes and held samples compared with 1e-4 at tt),
+       three warm-up conversions instead of five, the run stopped after the last code, and
+       the logic's charge as a current pulse rather than a clock buffer. The package and
+       buffers still make the top level slower than before (wall times in the README)
+     - the CPU time that the conversions bench prints; the CI run's wall time
+   * - R5-10
+     - ngspice logged time reversals from the Icarus shim near every falling edge of
+       cycle 5 at tt, and no bench read its log
+     - a simulator error passes unseen
+     - d_cosim delays the logic's outputs by 200 ps, longer than the largest step, so it
+       never cuts back a step that Icarus has run, and the bridges are 200 ps shorter.
+       conversions and dc_codes fail on any error line in ngspice's log
+     - conversions and dc_codes at every corner with no error line
+   * - R5-11
+     - The drawn array's exit makes one DWA pair the odd unit, its pins are far apart,
+       and the README claimed two things that its extraction does not show
+     - costs margin and silicon
+     - Not built yet: the array's new placement and pin plan come with the drawn
+       comparator and bootstrapped switch. The README's two claims are corrected
+     - signoff/pending
+   * - R6-1
+     - A unity-feedback reset on the summing nodes would hold the sample
+     - blocks if built that way
+     - The plan closes the reset loop on the amplifier's gates alone, which stay isolated
+       from the summing nodes until amplify. Not built yet
+     - signoff/pending (amp_offset_sigma)
+   * - R6-2
+     - The logic's supply charge was left out
+     - supply bounce could not show
+     - VDDD and VSSD on their own pads with 100 pF of damped decoupling, and 4.82 pC drawn
+       on each rising clock edge
+     - conversions at every corner, which prints the logic supply at the die
+   * - R6-3
+     - A full-VDD gate drive leaves no room for a 50 mV margin at ff and 1.89 V
+     - breaks the limit at silicon
+     - A ballast capacitor sets the gate drive near 0.95 VDD, and the row is 1.90 V
+     - sample_boost_stress at every corner and crossing
+   * - R6-4
+     - The nets between drawn blocks would be simulated nowhere
+     - false pass once more blocks are drawn
+     - Those nets keep their estimated loads in spice/mikshape_core.sp until the macro is
+       drawn
+     - reading; amp_settling
+   * - R6-5
+     - 2 nH against 11.5 pF rings at 1.05 GHz with a Q of 11, leaving 0.35 of a stage-2
+       LSB 3.6 ns after the stage-2 MSB step
+     - silent code errors
+     - Each reference capacitor sits behind 12 ohm, near sqrt(L/C) = 13 ohm, which settles
+       the step within about 1 ns (0.4 uV left after 3.6 ns in a sizing deck against
+       0.38 mV undamped)
+     - reference_span at every corner (at most 0.98 mV at every comparator edge of either
+       stage)

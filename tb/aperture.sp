@@ -5,21 +5,20 @@ mikshape aperture delay of the first-stage sampling network
 * through zero, one rising and one falling, give the instant that was really sampled.
 
 .include $ROOT/spice/mikshape_core.sp
+.include $ROOT/tb/package.sp
 
-X1 vdd 0 vinp vinn vrefp vrefn vcm
+X1 vdd vss vinp vinn vrefp vrefn vcm
 + trk1 top1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 c1p c1n
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 c2p c2n mikshape_core
 
-* supplies and references
-VDD vdd 0 {vdd}
-VREFP vrefp_src 0 1.4
-VREFN vrefn_src 0 0.4
-VCM vcm_src 0 0.9
-RREFP vrefp_src vrefp 2
-RREFN vrefn_src vrefn 2
-RVCM vcm_src vcm 2
+* supplies and references on the board, through the package
+VDD vdd_board 0 {vdd}
+VREFP vrefp_board 0 1.4
+VREFN vrefn_board 0 0.4
+VCM vcm_board 0 0.9
+XPKG vdd_board vdd_board vrefp_board vrefn_board vcm_board vdd vss vddd vssd vrefp vrefn vcm package
 
 * input: 0 V, 0 V, +0.5 V, a rising and a falling ramp of 20 mV/ns through zero at the
 * nominal edges, through 100 ohm a side

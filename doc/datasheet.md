@@ -96,6 +96,23 @@ The control logic is routed by the stock OpenROAD flow on sky130hd, and flow/con
 
 Each array therefore has 5 + 1.05 − 2.45 = 3.6 ns from its switching to the next comparator clock in the co-simulation. The flow bench measures the same window on the routed logic, from the latest array control to the earliest comparator clock at its slow and fast corners, and the row flow_array_window holds it to at least 3.6 ns. The row comp1_decision_time holds the comparator to the 2.3 ns that the logic's input delay allows it.
 
+## Stage-1 decision budget
+
+The comparator sees the input through the array's attenuation, and every error that it makes must stay inside the ±50 mV that the residue amplifier's swing leaves. The amplifier's input pair is held off the summing nodes until amplify, so the attenuation is 0.725 (decision bench, tt). Each term below is referred to the converter input.
+
+| Term | Plan | Measured | Run |
+|---|---|---|---|
+| Comparator offset, 3σ over the attenuation | 21 mV | 13.0 mV (3.14 mV σ) | comparator_offset, 30 samples at tt |
+| Comparator hysteresis over the attenuation | 2 mV | 0.3 mV (0.20 mV, the bench's step) | comparator_offset, every corner |
+| Residue amplifier offset, 3σ of its output error at zero residue over the gain of 4 | 8 mV | 8.5 mV (2.06 mV σ at the input, times the bench's noise gain of 5.50) | amp_offset, 30 samples at tt |
+| Kickback left by earlier decisions, DAC settling and reference bounce through the package, ahead of each decision | 12 mV | 2.4 mV (the reference span moves by 0.015 mV) | decision, tt |
+| Comparator noise, 4σ over the attenuation | 4 mV | 5.7 mV (1.03 mV σ at 85 C) | noise, tt, 85 C |
+| Sum | 47 mV | 29.9 mV | |
+
+The measured figures come from the signoff run described under Results, on the schematic blocks with the extracted array. The amplifier's term is taken at its output, where the error reaches stage 2. amp_offset refers that error to the amplifier's input pins through the noise gain that a known 4 mV step at the pins gives (5.50 at tt), so the offset's own 2.06 mV σ already holds the part that the pair's gate charge adds in amplify. That offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with 20 mV to spare because the comparator now sees 0.725 of the input instead of the 0.585 that the plan assumed.
+
+The decision bench reads the summing nodes 100 ps ahead of each comparator edge. As its clock rises, the comparator moves the two nodes by a fraction of their difference (1.8 % toward each other at ff_hot, 0.3 % or less at tt and ss_cold), which cannot change the sign that it sees, and that kick is printed apart. At ss_cold and ff_hot the attenuation is 0.735 and 0.714, and the bench reads 2.1 and 2.7 mV (decision).
+
 ## Results
 
 Every figure in the tables below comes from the signoff run of .ci/run on a clean clone of commit 6303c10, with an empty HOME, on 8 cores, and the tables were generated from that run's values.csv by doc/datasheet_table.py. The sources are these:
