@@ -115,7 +115,9 @@ specification's ranges, defined in crossings/mikshape_crossings.toml and
 crossings/cdac1_array_crossings.toml: ss at 1.71 V and -40 C with res and cap low, ff at
 1.71 V and 85 C with res and cap low and with them high, ss at 1.71 V and 85 C, ff at
 1.89 V and -40 C, and tt with res and cap high and with them low. The table gives the run
-on commit d32ea80, on a clean clone, beside the CI run of that commit.
+on commit 9ac0559 (schematic blocks, the benches that load the array with its extraction),
+except aperture, whose deck gained the package in the next commit and moved by 0.005 ns at
+ss_cold with it.
 
 .. list-table::
    :header-rows: 1
@@ -129,21 +131,29 @@ on commit d32ea80, on a clean clone, beside the CI run of that commit.
      - tt, rc high
      - tt, rc low
    * - sample_boost.vmax_device_v
-     - 1.9007
-     - 1.7671
-     - 1.7671
-     - 1.8343
-     - 1.9482
-     - 1.8687
-     - 1.8687
+     - 1.7462
+     - 1.7164
+     - 1.7149
+     - 1.7387
+     - 1.8977
+     - 1.8127
+     - 1.8199
    * - sample_boost.vgs_min_v
-     - 1.5659
-     - 1.561
-     - 1.5714
-     - 1.5698
-     - 1.7372
-     - 1.6585
-     - 1.6483
+     - 1.5269
+     - 1.5023
+     - 1.507
+     - 1.5268
+     - 1.6743
+     - 1.6032
+     - 1.5986
+   * - sample_boost.release_ns
+     - 2.3471
+     - 1.6144
+     - 2.0743
+     - 2.5201
+     - 1.6134
+     - 2.2379
+     - 1.7401
    * - comparator_offset.hysteresis_mv
      - 0.20006
      - 0.20005
@@ -161,53 +171,45 @@ on commit d32ea80, on a clean clone, beside the CI run of that commit.
      - 0.57314
      - 0.53387
    * - amp_dc.gain_min_db
-     - 81.384
-     - 73.312
-     - 71.032
-     - 74.655
-     - 79.273
-     - 75.037
-     - 81.571
+     - 78.023
+     - 68.568
+     - 74.192
+     - 71.187
+     - 79.665
+     - 80.162
+     - 78.979
    * - amp_dc.output_cm_v
-     - 0.9013
-     - 0.902
+     - 0.90126
+     - 0.90204
      - 0.90119
-     - 0.90075
-     - 0.90088
-     - 0.90055
-     - 0.90131
+     - 0.90066
+     - 0.90087
+     - 0.90048
+     - 0.90126
    * - amp_loop.phase_margin_deg
-     - 77.024
-     - 80.219
-     - 81.088
-     - 79.397
-     - 80.599
-     - 80.602
-     - 79.737
+     - 76.647
+     - 79.755
+     - 80.603
+     - 79.199
+     - 79.853
+     - 80.159
+     - 79.3
    * - amp_loop.cm_phase_margin_deg
-     - 73.31
-     - 76.231
-     - 76.011
-     - 75.099
-     - 76.444
-     - 75.884
-     - 76.107
-   * - amp_loop.unity_gain_mhz
-     - 14.973
-     - 14.406
-     - 10.356
-     - 12.333
-     - 12.356
-     - 10.628
-     - 14.841
+     - 72.91
+     - 76.225
+     - 76.017
+     - 74.85
+     - 76.401
+     - 75.781
+     - 75.959
    * - amp_settle.settling_error_pct
-     - 0.086913
-     - 0.095684
-     - 0.06373
-     - 0.077747
-     - 0.075901
-     - 0.061817
-     - 0.087294
+     - 0.10107
+     - 0.13852
+     - 0.087202
+     - 0.089315
+     - 0.10333
+     - 0.069967
+     - 0.087292
    * - bias_startup.startup_us
      - 0.102
      - 0.038
@@ -217,13 +219,13 @@ on commit d32ea80, on a clean clone, beside the CI run of that commit.
      - 0.032
      - 0.034
    * - aperture.aperture_ns
-     - 0.43215
-     - 0.1094
-     - 0.16695
-     - 0.29925
-     - 0.09125
-     - 0.18485
-     - 0.1468
+     - 0.43315
+     - 0.11045
+     - 0.16855
+     - 0.3012
+     - 0.09135
+     - 0.1858
+     - 0.14715
    * - steps.worst_dev_pct
      - 0.058979
      - 0.058977
@@ -233,8 +235,10 @@ on commit d32ea80, on a clean clone, beside the CI run of that commit.
      - 0.042117
      - 0.058978
 
-Every figure meets its row, sample_boost_stress included (1.948 V against 1.95 V at ff,
-1.89 V, -40 C, the narrowest margin). The earlier run of this target missed three cases,
-which the design notes describe: amp_dc_gain read 65.56 dB at ff, 1.71 V, 85 C with res
-and cap low, amp_loop gave no figure at ss, 1.71 V, -40 C with res and cap low, and
-aperture stopped with a time step too small at ff, 1.71 V, 85 C.
+Every figure meets its row. The narrowest margins are sample_boost_stress at ff, 1.89 V,
+-40 C (1.8977 V against 1.90 V) and amp_dc_gain at ff, 1.71 V, 85 C with res and cap low
+(68.57 dB against 66 dB), both mended in this run's design (design notes). Read at
++-0.7 V and after 1 us, the gain at that crossing was 64.8 dB before the cascode bias
+diode was widened. The earlier runs of this target missed amp_dc_gain there (65.56 dB on
+the old chord reading), gave no amp_loop figure at ss, 1.71 V, -40 C with res and cap low,
+and stopped the aperture bench with a time step too small at ff, 1.71 V, 85 C.

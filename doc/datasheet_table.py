@@ -20,9 +20,9 @@ ONE_RUN = ("logic", "flow")
 EXTRACTED = "schematic blocks, extracted array"
 SOURCE = {
     "amp_dc": EXTRACTED, "amp_loop": EXTRACTED, "amp_settle": EXTRACTED, "amp_offset": EXTRACTED,
-    "noise": EXTRACTED, "aperture": EXTRACTED, "decision": EXTRACTED,
-    "conversions": "transistors, extracted array, co-simulated logic",
-    "dc_codes": "transistors, extracted array, co-simulated logic",
+    "noise": EXTRACTED, "aperture": f"{EXTRACTED}, in the package", "decision": f"{EXTRACTED}, in the package",
+    "conversions": "transistors in the package, extracted array, co-simulated logic",
+    "dc_codes": "transistors in the package, extracted array, co-simulated logic",
     "comparator_offset": "schematic", "bias_startup": "schematic", "sample_boost": "schematic",
     "model": "model, from block runs on schematic blocks with the extracted array",
     "logic": "RTL in Icarus against the model", "flow": "routed logic (OpenROAD, sky130hd)",

@@ -279,11 +279,9 @@ class BlockRuns(threading.Thread):
         decks = [("settle", model_bench.settle_deck(env)), ("noise", model_bench.project_deck("noise.sp", env)),
                  ("aperture", model_bench.project_deck("aperture.sp", env)), ("caps", model_bench.unit_deck(env))]
         try:
-            # Two at a time, so a corner holds three cores with the top level
-            for index in range(0, len(decks), 2):
-                started = [model_bench.start_deck(name, lines, env) for name, lines in decks[index:index + 2]]
-                for run in started:
-                    self.logs[run[0]] = model_bench.finish_deck(run)
+            # One at a time, so a corner holds two cores and its memory stays small beside the top level
+            for name, lines in decks:
+                self.logs[name] = model_bench.finish_deck(model_bench.start_deck(name, lines, env))
         except (model_bench.BenchError, OSError) as error:
             self.error = error
 
