@@ -44,22 +44,30 @@ make test    # the model's, the measurements' and the logic's tests, and the dir
 
 | Command | Time on 8 cores |
 |---|---|
-| make tone | TONE_TIME |
-| make test | TEST_TIME |
+| make tone | about 25 min (18 to 28 min of ngspice at tt) |
+| make test | under 1 min after the build |
 | make amp_dc, amp_loop, amp_settle, bias_startup, sample_boost | 1 to 3 min a corner |
 | make noise, aperture, decision | 3 to 8 min a corner |
 | make model | about 15 min a corner |
-| make conversions, dc_codes | CONV_TIME a corner |
-| make signoff (and .ci/run) | CI_TIME |
-| make crossings | CROSS_TIME |
+| make conversions, dc_codes | 18 to 30 min a corner |
+| make signoff (and .ci/run) | about 25 min |
+| make crossings | about 32 min with 6 jobs |
 
 Three longer runs stay outside CI: `make crossings` runs each block's shortest bench at the crossing corners of crossings/, `make conversions-mismatch` converts the tone at tt on five fixed-seed mismatch samples, and `make even-tone` converts a tone near fs/4 at tt with DWA_MODE high. doc/corner_runs.rst records what they gave. The datasheet's plots are made by `python3 model/plot_model.py PARAMETERS.json` (from the parameters that the model bench writes beside its run), `python3 doc/plot_settling.py` and `python3 layout/plot_layout.py`, which need matplotlib and KLayout's Python module, and its tables by `python3 doc/datasheet_table.py` from a run's values.csv.
 
 ## Main figures
 
-HEADLINE
+| Figure | Value | Source |
+|---|---|---|
+| Largest code error, 8 codes of a −1 dBFS tone at 3fs/8 | 1 LSB at tt, 3 LSB at ss_cold, 0 LSB at ff_hot | transistors in the package |
+| Model against transistors on the same codes | 0.5 LSB rms at worst (tt) | model from block runs, transistors |
+| SNDR, worst of 200 mismatch draws | 57.3 dB at tt, 56.8 dB at ff_hot | model |
+| In-band SFDR (fs/3 ± fs/32), worst of 200 draws | 75.5 dB at ff_hot, the worst corner | model |
+| Input-referred noise at 85 C | 0.454 mV rms at ff_hot, the worst corner | .noise estimate |
+| Power, transistors | 0.490 mW at tt, and 0.87 mW for the logic | transistors in the package; flow's power report |
+| Open row | amp_offset_sigma, 2.06 mV σ against 1.5 mV (signoff/pending) | schematic amplifier |
 
-doc/datasheet.md holds the ports, the timing, the environment that the figures assume and every row with its source.
+Every figure comes from the signoff run of .ci/run on a clean clone of commit 460cf31, which took 24 min 26 s of wall time on 8 cores, under the 30 minutes that CI aims at. The top level sets that length: its ngspice run took 17.1 to 17.3 min a corner for the tone (18.1 to 19.9 min of CPU, printed by the conversions bench) and 14.4 min for dc_codes, against 29 to 32 min a corner in the release. doc/datasheet.md holds the ports, the timing, the environment that the figures assume and every row with its source.
 
 ## Design
 
