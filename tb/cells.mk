@@ -2,13 +2,13 @@
 
 CELLS_BUILD := build/cells
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-TOP_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__clkbuf_16
+TOP_CELLS := sky130_fd_sc_hd__buf_2
 
 .PHONY: cells
 
 cells: $(CELLS_BUILD)/stdcells.sp
 
-# Copy the two subcircuits out of the kit's netlist, which is too large to load whole.
+# Copy the subcircuits out of the kit's netlist, which is too large to load whole.
 $(CELLS_BUILD)/stdcells.sp: $(KIT_CELLS)
 	@test -n "$(PDK_ROOT)" -a -n "$(PDK)" || { echo "cells: set PDK_ROOT and PDK"; exit 1; }
 	@mkdir -p $(CELLS_BUILD)

@@ -406,7 +406,7 @@ def main():
     residue_error = residue_gain_error(found["settle"])
 
     # Refer the amplifier's output offset to its input through the model's own noise gain
-    nominal = corner_parameters(**caps, gain1=gain1, gain2=gain2, residue_error=residue_error, aperture=aperture)
+    nominal = nominal_parameters(logs)
     noise_gain = (8 * nominal.unit + nominal.cf + nominal.parasitic) / nominal.cf
     parameters = corner_parameters(
         **caps, gain1=gain1, gain2=gain2, residue_error=residue_error, aperture=aperture,
