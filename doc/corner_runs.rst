@@ -10,9 +10,12 @@ Tone on mismatch samples
 
 ``make conversions-mismatch`` converts the -1 dBFS tone at 3fs/8 at tt, on the nominal
 devices and on five fixed-seed mismatch samples (signoff sim of the conversions bench with
-``--samples 5``). It was run on commit 8a8d8e3 and not again after the residue amplifier's
-output cascodes and their bias changed (commit d32ea80). The table gives each run's largest code error over its 8 codes against the
-ideal code at the top-plate switch edge.
+``--samples 5``), in the package with the output buffers. The run was made on commit
+937f3c9, after bias_gen's mirrors became multi-finger devices and the stage-2 units were
+written out one by one, so every matched device draws its own mismatch. The table gives
+each run's largest code error over its 8 codes against the ideal code at the top-plate
+switch edge, its power, the model's agreement and the reference span's largest move at the
+comparator edges.
 
 .. list-table::
    :header-rows: 1
@@ -20,37 +23,56 @@ ideal code at the top-plate switch edge.
    * - Run
      - Largest code error (LSB)
      - Power (mW)
+     - Model against transistors (LSB rms)
+     - Reference span (mV)
    * - tt, nominal
      - 1
-     - 0.475
+     - 0.490
+     - 0.5
+     - 0.134
    * - sample 1
      - 2
-     - 0.464
+     - 0.521
+     - 1.0
+     - 0.284
    * - sample 2
      - 2
-     - 0.515
+     - 0.493
+     - none (see below)
+     - 0.211
    * - sample 3
-     - 3
-     - 0.458
+     - 1
+     - 0.475
+     - 0.5
+     - 0.203
    * - sample 4
-     - 3
-     - 0.488
+     - 1
+     - 0.483
+     - 0.354
+     - 0.168
    * - sample 5
      - 2
-     - 0.497
+     - 0.502
+     - 0.707
+     - 0.133
 
-Every sample holds the 3 LSB of the typical row. The samples draw mismatch in every device
-of the converter, so their errors add the comparators' and the amplifier's offsets, which
-the one bit of redundancy absorbs, to the capacitor mismatch of both arrays, which it does
-not.
+Every sample holds the 3 LSB of the typical row, and the worst is 2 LSB against 3 LSB on
+the run of commit 8a8d8e3, before the amplifier's cascodes and the bias mirrors changed.
+The samples draw mismatch in every device of the converter, so their errors add the
+comparators' and the amplifier's offsets, which the one bit of redundancy absorbs, to the
+capacitor mismatch of both arrays, which it does not. The model runs without mismatch, so
+its agreement on a sample is a reading, not a row. On sample 2 the noise deck that the
+conversions bench runs beside the top level found no comparator edge for its integration
+time (ngspice logged "measure t_out when: out of interval"), so the bench stopped before
+the model and printed no agreement. The noise deck judges its input noise without
+mismatch, and this sample's failure is listed here, not mended.
 
 Even mode on transistors
 ------------------------
 
 ``make even-tone`` converts a -1 dBFS tone at 31fs/128 (near fs/4) at tt with DWA_MODE
-high, through the conversions bench on the whole converter with the control logic
-co-simulated (runs/even_mode.toml). It was run on commit 569ab29, whose logic and analog blocks are those of the release, and
-on 46451c8 before the pointer memory kept one pointer, with the same codes.
+high, through the conversions bench on the whole converter in the package with the control
+logic co-simulated (runs/even_mode.toml). It was run on commit 937f3c9.
 
 .. list-table::
    :header-rows: 1
@@ -60,52 +82,51 @@ on 46451c8 before the pointer memory kept one pointer, with the same codes.
      - Code
      - Ideal code
      - Model
-   * - 1102.763
-     - 597.338
+   * - 702.646
+     - -530.270
+     - 240
+     - 240
+     - 240
+   * - 902.646
+     - 689.520
+     - 864
+     - 865
+     - 864
+   * - 1102.646
+     - 597.937
      - 818
-     - 817
      - 818
-   * - 1302.763
-     - -631.395
+     - 818
+   * - 1302.646
+     - -630.840
      - 189
-     - 188
      - 189
-   * - 1502.763
-     - -659.300
+     - 189
+   * - 1502.645
+     - -659.844
      - 173
      - 174
-     - 174
-   * - 1702.763
-     - 566.695
+     - 173
+   * - 1702.646
+     - 566.089
      - 801
-     - 802
      - 801
-   * - 1902.763
-     - 714.913
+     - 801
+   * - 1902.646
+     - 715.398
+     - 879
      - 878
      - 878
-     - 878
-   * - 2102.763
-     - -496.536
+   * - 2102.645
+     - -495.877
+     - 259
      - 258
-     - 257
      - 258
-   * - 2302.763
-     - -763.640
-     - 121
-     - 121
-     - 120
-   * - 2502.763
-     - 421.597
-     - 727
-     - 727
-     - 727
 
-Every code lies within 1 LSB of the ideal code at the top-plate switch edge, the model
-with the even rule agrees to 0.5 LSB rms, and the power is 0.474 mW. The run takes the
-sampling instant 0.165 ns ahead of the switch edge from its own top plates. Eight codes
-show that the converter works with backward pointer steps on transistors, not the notch
-at fs/4, which the model's tests show.
+Every code lies within 1 LSB of the ideal, and the model with the even rule, its
+parameters from the block runs at tt, agrees to 0.5 LSB rms. The fitted sampling instant
+lies 0.044 ns from the aperture bench. Eight codes show that the converter works with
+backward pointer steps on transistors, not the notch, which the model's tests show.
 
 Crossing corners
 ----------------

@@ -48,7 +48,7 @@ make test    # the model's, the measurements' and the logic's tests, and the dir
 | make test | under 1 min after the build |
 | make amp_dc, amp_loop, amp_settle, bias_startup, sample_boost | 1 to 3 min a corner |
 | make noise, aperture, decision | 3 to 8 min a corner |
-| make model | about 15 min a corner |
+| make model | 7 to 8 min of CPU a corner, longer beside other runs |
 | make conversions, dc_codes | 18 to 30 min a corner |
 | make signoff (and .ci/run) | about 25 min |
 | make crossings | about 32 min with 6 jobs |
