@@ -106,7 +106,7 @@ The arrays then have 5 + 1.05 − 2.45 = 3.6 ns from their switching to the next
 
 ![cdac1_array](doc/cdac1_array_layout.png)
 
-layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The positive units sit in one row and the negative units in a mirrored row, ten a row as U U U U Cf Cf U U U U inside a ring of dummy units, so that each Cf unit has the neighbours of an input unit. The switches sit in the channel between the rows, the Cf switches at the middle of the outer edges and the top-plate switches at the right-hand corners. The gate lines run in a band in the middle of the channel, at least 8 µm from the top plates and under a VSS sheet, because a switching line that couples to one summing node injects charge on every decision. In the extraction TOPP to CFP is 1.10 fF (0.55 fF a unit, as for every input unit) and TOPP to OUTP is zero. Three switching lines do couple to the top plates, equally on both sides: TOP_B by 0.138 fF, TOP_D by 0.091 fF and GB by 0.024 fF. The top-plate bar runs 2.11 µm past column 9 to its exit, so the DWA pair in column 9 sees 0.5563 fF to its top plate against a mean of 0.5462 fF, and the centroid of the seven DWA units lies 0.96 µm off the row's centre. signoff/cdac1_array.toml signs the drawing off with DRC in KLayout's and Magic's rules, LVS by netgen, capacitance-only extraction and the array's own step bench, and every bench of signoff/mikshape.toml that loads the array simulates the extraction.
+layout/cdac1_array.py draws the array with klayout.db (56.80 × 52.40 µm). The positive units sit in one row and the negative units in a mirrored row, ten a row as U U U U Cf Cf U U U U inside a ring of dummy units, so that each Cf unit has the neighbours of an input unit. The switches sit in the channel between the rows, the Cf switches at the middle of the outer edges and the top-plate switches at the right-hand corners. The gate lines run in a band in the middle of the channel, at least 8 µm from the top plates and under a VSS sheet, because a switching line that couples to one summing node injects charge on every decision. In the extraction TOPP to CFP is 1.10 fF (0.55 fF a unit, as for every input unit) and TOPP to OUTP is zero. Three switching lines do couple to the top plates, equally on both sides: TOP_B by 0.138 fF, TOP_D by 0.091 fF and GB by 0.024 fF (Magic's extraction through `signoff extract` on this layout). The top-plate bar runs past column 9 to its exit, which gives the DWA pair beside it more fringe than the others, and the seven DWA units' centroid does not lie on the row's centre. Both wait for the array's next placement (design review, R5-11). signoff/cdac1_array.toml signs the drawing off with DRC in KLayout's and Magic's rules, LVS by netgen, capacitance-only extraction and the array's own step bench, and every bench of signoff/mikshape.toml that loads the array simulates the extraction.
 
 ## Repository
 
