@@ -67,7 +67,7 @@ Three longer runs stay outside CI: `make crossings` runs each block's shortest b
 | Power, transistors | 0.490 mW at tt, and 0.87 mW for the logic | transistors in the package; flow's power report |
 | Open row | amp_offset_sigma, 2.06 mV σ against 1.5 mV (signoff/pending) | schematic amplifier |
 
-Every figure comes from the signoff run of .ci/run on a clean clone of commit 460cf31, which took 24 min 26 s of wall time on 8 cores, under the 30 minutes that CI aims at. The top level sets that length: its ngspice run took 17.1 to 17.3 min a corner for the tone (18.1 to 19.9 min of CPU, printed by the conversions bench) and 14.4 min for dc_codes, against 29 to 32 min a corner in the release. doc/datasheet.md holds the ports, the timing, the environment that the figures assume and every row with its source.
+Every figure comes from the signoff run of .ci/run on a clean clone of commit 460cf31, which took 24 min 26 s of wall time on 8 cores, under the 30 minutes that CI aims at. A second clean-clone run on commit dc8d051, whose changes after 460cf31 are records and one shared function of the model bench, gave the same values.csv in 23 min 11 s. The top level sets that length: its ngspice run took 17.1 to 17.3 min a corner for the tone (18.1 to 19.9 min of CPU, printed by the conversions bench) and 14.4 min for dc_codes, against 29 to 32 min a corner in the release. doc/datasheet.md holds the ports, the timing, the environment that the figures assume and every row with its source.
 
 ## Design
 
