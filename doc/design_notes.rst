@@ -387,6 +387,14 @@ Fitted sampling instant 0.1 ns early at ss_cold
   sample. The row holds with 3.5 ps to spare at ss_cold. The aperture bench runs in the
   package (0.5835 ns at ss_cold against 0.5883 ns without it).
 
+Noise bench killed for memory
+  In one clean-clone CI run the kernel killed two of the noise bench's ngspice runs for
+  want of memory (exit code -9, input_noise not measured), while the five mismatch samples
+  and the even tone ran beside it, each top level holding 630 MB and the conversions bench
+  starting two block decks at a time. The conversions bench now runs its block decks one
+  at a time, and the long runs outside CI are made after it. The CI run alone peaked at
+  about 10 GB of the machine's 24 GB (sampled every 5 s).
+
 Control logic
 -------------
 
