@@ -103,7 +103,7 @@ def write_deck(mode, env, stop):
         if not built.is_file():
             raise SystemExit(f"conversions: {built} is missing; run make all")
     shutil.copy(vvp, run / "mikshape_ctrl.vvp")
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run / ".spiceinit").write_text(ngspice_run.SPICEINIT)
     probes = ["v(clk)", "v(vinp)", "v(vinn)", "v(dvalid)", "v(x1.xcore.top1_d)",
               "v(x1.xcore.topp)", "v(x1.xcore.topn)", "v(x1.clkc1)", "v(x1.clkc2)",
               "v(x1.b_clkc1)", "v(x1.b_up1_0)", "v(x1.up1_0)", "v(x1.b_trk1)", "v(x1.trk1)",

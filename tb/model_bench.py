@@ -264,10 +264,6 @@ def finish_deck(started):
     return text
 
 
-def run_deck(name, lines, env):
-    return finish_deck(start_deck(name, lines, env))
-
-
 def figures(text):
     found = {}
     for line in text.splitlines():

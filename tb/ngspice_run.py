@@ -42,10 +42,6 @@ def finish(started):
     return text
 
 
-def run(name, lines, folder):
-    return finish(start(name, lines, folder))
-
-
 def check(name, code, text, path):
     errors = measure.log_errors(text)
     for line in errors[:10]:

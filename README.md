@@ -86,7 +86,7 @@ The analog blocks are one subcircuit a file in spice/, and spice/mikshape_core.s
 
 ### Stage-1 decision budget
 
-The comparator sees the input through the array's attenuation (0.725 at tt), and every error that it makes must stay inside the ±50 mV that the residue amplifier's swing leaves. The datasheet gives the budget term by term with the runs that measured each term. The amplifier's offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with about 20 mV to spare.
+The comparator sees the input through the array's attenuation (0.725 at tt in the decision bench of the CI run, schematic blocks with the extracted array), and every error that it makes must stay inside the ±50 mV that the residue amplifier's swing leaves. The datasheet gives the budget term by term with the runs that measured each term. The amplifier's offset misses its own 1.5 mV row (signoff/pending), and the budget still closes with about 20 mV to spare.
 
 ### Error model
 
