@@ -75,7 +75,7 @@ The analog blocks are one subcircuit a file in spice/, and spice/mikshape_core.s
 
 | Block | File | Notes |
 |---|---|---|
-| sample_boost | spice/sample_boost.sp | Bootstrapped gate, one per side, with a gate drive near 0.95 VDD. Every transistor stays 50 mV under the 1.95 V operating limit that the PDK documentation gives for its 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET and 1.8V PMOS FET) |
+| sample_boost | spice/sample_boost.sp | Bootstrapped gate, one per side, with a gate drive near 0.95 VDD. On its own bench, with TRK an ideal pulse on VSS, every transistor stays 50 mV under the 1.95 V operating limit that the PDK documentation gives for its 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET and 1.8V PMOS FET): 1.897 V at ff_hot, the worst of the three corners (sample_boost_stress, schematic, CI run of 460cf31). In the package TRK comes from a buffer on VDDD and puts 1.921 V across XMIN1 (TRK to VSS) at ff_hot, 29 mV under that limit (conversions bench of the same run, transistors in the package) |
 | cdac1_array | spice/cdac1_array.sp, layout/cdac1_array.py | The drawn core: 8 + 8 units and 2 + 2 Cf units of cap_mim_m3_1 3 × 3 µm, their bottom-plate switches, the top-plate and Cf switches |
 | cdac1_drivers | spice/cdac1_drivers.sp | The array's switch drivers, a schematic leaf |
 | comparator | spice/comparator.sp | StrongARM with an SR latch, used by both stages |

@@ -171,7 +171,7 @@ The project's own rows:
 
 amp_offset_sigma misses its own 1.5 mV row (2.063 mV), and doc/design_notes.rst records the three fixes that were tried and why no size of the input pair reaches it. The stage-1 decision budget above still closes at 30.0 of the 50 mV that the redundancy absorbs, and the model draws the measured offset. aperture_fit holds with 3.5 ps to spare at ss_cold, and the design notes say what most likely sets it. model_sndr_inband and dwa_gain_stretch are stretch rows and gate nothing.
 
-The top level also printed, without a row, the largest voltage across any sample_boost transistor with the package in place: 1.841, 1.755 and 1.921 V at tt, ss_cold and ff_hot (TRK to VSS), 21 mV over the block bench's figure at ff_hot because TRK comes from a buffer on VSSD, which bounces against VSS. The logic supply at the die stayed within 1.784 to 1.835 V at tt.
+The top level also printed, without a row, the largest voltage across any sample_boost transistor with the package in place: 1.841, 1.755 and 1.921 V at tt, ss_cold and ff_hot (TRK to VSS), 24 mV over the block bench's 1.897 V at ff_hot because TRK comes from a buffer on VSSD, which bounces against VSS. The logic supply at the die stayed within 1.784 to 1.835 V at tt.
 
 The run also signed off the drawn array (signoff/cdac1_array.toml): DRC clean in KLayout's and Magic's rules, LVS matched by netgen, and the array's own step row met at every corner. Four planted faults were caught: a start-up device left out of bias_gen (bias_startup prints no figure at every corner), an input-pair tail at a quarter of its size (model_sndr_typical falls to 42.2 dB), a layout slip in the array script (LVS), and a pointer memory that restarts from conversion i − 1 (the logic bench reports 2401 mismatches).
 
